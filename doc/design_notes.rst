@@ -1,0 +1,118 @@
+Design notes
+============
+
+These are the failures we met while building the first transistor cut, each with its
+symptom, its cause and the fix that is now in the circuit or bench. Figures come from
+schematic runs of ``signoff sim`` on the bench named.
+
+Clock followers
+---------------
+
+Symptom
+   The lower-level clock high fell below 0.84 V at ss_cold when the CKS followers were
+   dense nfet_01v8 devices, and the latch tails were left under 50 mV of VDS - VDSAT.
+Cause
+   At the density needed to slew the line, the follower's overdrive adds to a VT0 that is
+   already near 0.8 V at -40 C, even with the body on the source.
+Fix
+   The clock followers are nfet_01v8_lvt in an isolated p-well at 6 um a unit. The clocks
+   bench now gives a lower-level high of 0.91 to 0.93 V at ss_cold and 1.42 to 1.43 V at
+   ff_hot. This departs from the architecture, which drew every follower as nfet_01v8.
+
+Latch tail headroom and the CKS load
+------------------------------------
+
+Symptom
+   With narrower clock pairs the latch tails at ss_cold had less than 50 mV of VDS - VDSAT.
+Cause
+   A 0.9 V clock high leaves the clock pair too little VGS - VT to carry three units.
+Fix
+   The L1, L2 and rank clock pairs are 32 um nfet_01v8_lvt. That doubles the gate load on
+   CKS to about 1.5 pF and slowed the CKS edges, so the CKS followers were doubled to 24
+   units a side. The swing bench now shows the least tail margin at ss_cold
+   above 50 mV, and the clocks bench a CKS fall time (20 to 80 %) of 0.29 to 0.37 ns.
+
+Swing at ff_hot
+---------------
+
+Symptom
+   The Gray XOR swung 249 mV at ff_hot, under the specification's 255 mV.
+Cause
+   The replica tail's drain sat at 0.9 to 1.2 V under the PMOS diode, while the gate tails'
+   drains sit at 0.2 to 0.8 V. At ff_hot the unit tail's output conductance turned that
+   difference into 15 % less current in the gates than in the replica.
+Fix
+   The replica tail now sits under a copy of a latch clock device, whose gate is held at the
+   lower-level clock high by a follower of clock density. Its drain follows the gate tails'.
+   The XOR swings 257 mV at ff_hot and 280 mV at tt.
+
+Reference follower latched the loop
+-----------------------------------
+
+Symptom
+   With the cascode's gate follower loaded by a VBN tail, the loop sat with VBN at the rail
+   at ss_cold and never settled.
+Cause
+   As VBN rose, the follower's tail pulled the cascode gate down, which cut the replica
+   current, which raised VBN further.
+Fix
+   The follower is loaded by three unit resistors with a power-down switch, so the cascode
+   gate does not depend on VBN.
+
+Start-up release
+----------------
+
+Symptom
+   The first start-up released late, above the 30 to 60 % of I_u planned, and its injector
+   was as strong as the OTA's sink at ff_hot.
+Cause
+   The sensor device was too wide for the weak pfet against it, and a pfet current source
+   as injector tracked the supply.
+Fix
+   The sensor is 1/14 of a unit tail against a weak pfet mirrored from the floor reference
+   (1/20 of it), and the injector is set by six unit resistors. The startup bench releases
+   at 27 to 40 % of I_u, injects 37 to 56 uA against an OTA sink of 88 to 120 uA, and leaves
+   0.6 to 1.4 uA in the start-up after settling. A longer pfet mirror was also tried, and cut
+   the phase margin, so the mirror stays at L = 0.5 um.
+
+Slice latch hysteresis
+----------------------
+
+Symptom
+   The offset search read 1.6 mV of hysteresis: the threshold moved with the last decision.
+Cause
+   L2's data pair couples its output swing back into L1 through its gate-drain capacitance
+   just as L1 starts to regenerate.
+Fix
+   Two off nfet_01v8 devices of half width are tied across from each L1 output to the
+   opposite L2 output, so their capacitance cancels the data pair's.
+
+Offset bench time
+-----------------
+
+Symptom
+   With the real bias, the real clock buffer and every clock pair of the other slices as its
+   own instance, a sample of the offset bench took 55 s, against 15 s in the CPU budget.
+Cause
+   Two hundred load devices and a 0.5 mV staircase of 121 levels after 60 periods of bias
+   start-up.
+Fix
+   The other slices' and ranks' clock pairs are lumped into one device of the summed width a
+   position, the staircase steps 1 mV over 61 levels, and the search starts after 10
+   periods. The operating point starts the bias at its working point; the bench checks that
+   VBN at the first sample is within 0.5 % of its final value and refuses the search
+   otherwise.
+
+Simulator traps
+---------------
+
+- Parameters used inside ``.control`` must be passed with ``.csparam``.
+- ngspice's vector minimum is ``vecmin``; ``min`` takes two arguments.
+- A transient step limit of 20 ps landed next to a clock breakpoint and aborted the offset
+  bench with "timestep too small". The limit is 17 ps, off the period grid.
+- Vectors made with ``let`` belong to the plot that is current, so a check made before
+  ``linearize`` is lost after it.
+- ``vlnggen`` names its library after the first ``.v`` file it is given; with
+  SystemVerilog sources it writes ``.so``, which the Makefile renames.
+- A power-down current of tens of nA is flagged by signoff as a possible unit error; the
+  pd bench lists ``supply_ua`` as printed as it is.
