@@ -45,7 +45,7 @@ cl1n dn1 0 20f
 cl0p dp0 0 20f
 cl0n dn0 0 20f
 
-.tran 10p {stop}
+.tran 17p {stop}
 
 .control
 save clkp clkn vinp vinn dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0

@@ -108,8 +108,9 @@ Simulator traps
 
 - Parameters used inside ``.control`` must be passed with ``.csparam``.
 - ngspice's vector minimum is ``vecmin``; ``min`` takes two arguments.
-- A transient step limit of 20 ps landed next to a clock breakpoint and aborted the offset
-  bench with "timestep too small". The limit is 17 ps, off the period grid.
+- A transient step limit of 20 ps lands next to a clock breakpoint and aborts the offset and
+  ramp benches with "timestep too small". The limit is 17 ps, off the period grid. On the
+  ramp at tt this took a run from 330 s (10 ps limit) to 220 s, with the same codes.
 - Vectors made with ``let`` belong to the plot that is current, so a check made before
   ``linearize`` is lost after it.
 - ``vlnggen`` names its library after the first ``.v`` file it is given; with

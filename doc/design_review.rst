@@ -36,7 +36,7 @@ are from the schematic, in the whole ``signoff run signoff/frameflash.toml`` of 
        Divider switch at the ground end.
      - stability bench at every corner, phase margin 62.9 deg at ss_cold. startup bench at
        ss_cold: OTA tail VSD - VDSAT 145 mV, replica tail VDS 190 mV. swing bench at
-       ss_cold: latch tail VDS 167 mV, replica tail margin 91 mV.
+       ss_cold: latch tail VDS 167 mV beside the replica's 190 mV.
    * - R3
      - The start-up never releases at ff_hot because an inverter on VBN stays high.
      - serious
@@ -86,7 +86,9 @@ are from the schematic, in the whole ``signoff run signoff/frameflash.toml`` of 
 Bench times
 -----------
 
-The times below are CPU time a run, read from the logs of the first whole run.
+The whole run of CI on 8 cores took 12.7 minutes of wall time and 87 CPU-minutes, with every
+bench at once. The times below are the wall time of one run of each bench in that run, from
+its deck being written to its log being closed, so they include the wait for a shared core.
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +96,40 @@ The times below are CPU time a run, read from the logs of the first whole run.
    * - Bench
      - Runs
      - Time a run
+   * - ramp
+     - 4 corners
+     - 338 to 365 s
+   * - ramp1g
+     - tt
+     - 202 s
+   * - sine
+     - tt
+     - 158 s
+   * - wake
+     - 4 corners
+     - 295 to 324 s
+   * - offset
+     - 30 samples at 4 corners
+     - 10 s (median), 13 s at most
+   * - clocks
+     - 4 corners
+     - 53 to 65 s
+   * - pd
+     - 4 corners
+     - 52 to 58 s
+   * - swing
+     - 4 corners, and 4 more under the planted fault
+     - 44 to 55 s
+   * - startup
+     - 4 corners
+     - 31 to 34 s
+   * - encoder
+     - 4 corners
+     - 22 to 26 s
+   * - stability
+     - 4 corners
+     - 1 to 3 s
+
+The ramp runs exceed the 5 minutes a full-converter run that the CPU budget allows, by up to
+22 %, when they share the machine with every other bench. Alone, a ramp run at tt took about
+4 minutes in ``signoff sim``. The whole run still ends well inside 30 minutes.
