@@ -73,7 +73,7 @@ are from the schematic, in the whole ``signoff run signoff/frameflash.toml`` of 
      - moderate
      - A full-converter run under 5 minutes, one staircase transient an offset sample, faults
        on short benches.
-     - bench times of the first whole run are in the table below.
+     - the bench times of the whole run of CI, in the table below.
    * - S1
      - The locked swing row bounds each corner alone, so a gate at 325 mV at tt and 265 mV at
        ss_cold passes although it moved 18.5 %.
@@ -86,7 +86,7 @@ are from the schematic, in the whole ``signoff run signoff/frameflash.toml`` of 
 Bench times
 -----------
 
-The whole run of CI on 8 cores took 12.7 minutes of wall time and 87 CPU-minutes, with every
+The whole run of CI on 8 cores took 10.4 minutes of wall time and 75 CPU-minutes, with every
 bench at once. The times below are the wall time of one run of each bench in that run, from
 its deck being written to its log being closed, so they include the wait for a shared core.
 
@@ -98,38 +98,38 @@ its deck being written to its log being closed, so they include the wait for a s
      - Time a run
    * - ramp
      - 4 corners
-     - 338 to 365 s
+     - 195 to 256 s
    * - ramp1g
      - tt
-     - 202 s
+     - 145 s
    * - sine
      - tt
-     - 158 s
+     - 187 s
    * - wake
      - 4 corners
-     - 295 to 324 s
+     - 204 to 223 s
    * - offset
      - 30 samples at 4 corners
-     - 10 s (median), 13 s at most
+     - 11 s (median), 17 s at most
    * - clocks
      - 4 corners
-     - 53 to 65 s
+     - 51 to 79 s
    * - pd
      - 4 corners
-     - 52 to 58 s
+     - 55 to 64 s
    * - swing
      - 4 corners, and 4 more under the planted fault
-     - 44 to 55 s
+     - 38 to 51 s
    * - startup
      - 4 corners
-     - 31 to 34 s
+     - 37 to 42 s
    * - encoder
      - 4 corners
-     - 22 to 26 s
+     - 22 to 29 s
    * - stability
      - 4 corners
      - 1 to 3 s
 
-The ramp runs exceed the 5 minutes a full-converter run that the CPU budget allows, by up to
-22 %, when they share the machine with every other bench. Alone, a ramp run at tt took about
-4 minutes in ``signoff sim``. The whole run still ends well inside 30 minutes.
+Every full-converter run is under the 5 minutes of the CPU budget. Offset samples take 11 s in
+the median and up to 17 s under load, against 15 s in the budget. The first whole run, with a 10 ps step limit on the ramp
+and wake benches, took 338 to 365 s a ramp run; the limit is now 17 ps (see the design notes).
