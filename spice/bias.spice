@@ -30,7 +30,7 @@ xrl1 clock_high level1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06 $ three units
 xrl2 level1 level2 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xrl3 level2 level_bottom VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xlsw level_bottom active VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ open in power-down
-xdio vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ VSG 1.21 V at ss_cold leaves the replica tail 0.41 V
+xdio vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ VSG 1.21 V at ss_cold leaves 0.41 V to the cascode and the replica tail
 xmry y vbp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same as the diode
 xry1 y VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xry2 y VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
