@@ -8,8 +8,9 @@ rref ref vref 10
 vpd pd 0 0
 
 * BLOCK AND LOAD
-xbias vref pd vbn vdd 0 bias
+xbias vref pd vbn vcas vdd 0 bias
 xload vbn 0 vbn_load
+cw_vcas vcas 0 1.2p $ thirty preamp cascodes and three in the clock buffer
 
 * LOOP PROBE
 * VBN is held for AC through 1 F from the probe source, so the loop stays closed at DC.

@@ -3,7 +3,8 @@ frameflash CML swing of every gate type and tail headroom
 .include spice/frameflash_core.spice
 
 .param rate=500e6 period={1/rate}
-.param hold_low={20*period - 50p} hold_high={20*period + period/2 - 50p}
+.param stop_clock={20*period + 4n}
+.param hold_low={stop_clock - 50p} hold_high={stop_clock + 4n - 50p}
 .csparam hold_low={hold_low} hold_high={hold_high}
 
 * SUPPLY AND REFERENCES
@@ -18,15 +19,19 @@ vpd pdsrc 0 0
 rpd pdsrc pd 100
 
 * CLOCK
-vclkp clkpsrc 0 pulse({vdd-0.45} {vdd-0.15} 0 50p 50p {period/2-50p} {period})
-vclkn clknsrc 0 pulse({vdd-0.15} {vdd-0.45} 0 50p 50p {period/2-50p} {period})
+* After twenty cycles the clock rests low for 5 ns and then high for 4 ns, so every gate has
+* settled when it is read and the figure is the DC swing that the replica sets. Settling at
+* speed is judged by the ramp, sine and encoder benches.
+vclkp clkpsrc clkpstep pulse({vdd-0.45} {vdd-0.15} 0 50p 50p {period/2-50p} {period} 20)
+vclkn clknsrc clknstep pulse({vdd-0.15} {vdd-0.45} 0 50p 50p {period/2-50p} {period} 20)
+vstepp clkpstep 0 pwl(0 0 {stop_clock} 0 {stop_clock + 50p} 0.3)
+vstepn clknstep 0 pwl(0 0 {stop_clock} 0 {stop_clock + 50p} -0.3)
 rclkp clkpsrc clkp 50
 rclkn clknsrc clkn 50
 
 * INPUT
 * A static input in the middle of code 11 leaves every gate fully steered one way or the
-* other, so a gate's differential output at the end of its hold phase is its tail current
-* times its load.
+* other, so a gate's settled differential output is its tail current times its load.
 vinpsrc inpsrc 0 {1.2 + 0.109375}
 vinnsrc innsrc 0 {1.2 - 0.109375}
 rinp inpsrc vinp 50
@@ -50,9 +55,9 @@ save xcore.xslice1.amp_p xcore.xslice1.amp_n xcore.xslice8.l1_p xcore.xslice8.l1
 + xcore.xencoder.gray2p xcore.xencoder.gray2n xcore.xencoder.g2p xcore.xencoder.g2n dp2 dn2
 + xcore.xclkbuf.prep xcore.xclkbuf.pren xcore.xclkbuf.sp xcore.xclkbuf.sn xcore.xclkbuf.ep xcore.xclkbuf.en
 + xcore.cksp xcore.cksn xcore.ckep xcore.cken
-+ xcore.xslice1.tail_a xcore.xslice8.l1_tail xcore.xslice8.l2_tail xcore.xencoder.xg2.tail
++ xcore.xslice1.tail_a xcore.xslice1.cas_a xcore.xslice8.l1_tail xcore.xslice8.l2_tail xcore.xencoder.xg2.tail
 + xcore.xencoder.xlg2.tail xcore.xencoder.xlb2.tail xcore.xencoder.xg2.blp xcore.xclkbuf.stail
-+ xcore.xclkbuf.intail xcore.xclkbuf.etail xcore.xbias.rep_tail
++ xcore.xclkbuf.intail_c xcore.xclkbuf.etail_c xcore.xclkbuf.stail_c xcore.xbias.rep_tail
 + @m.xcore.xslice1.xta1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xcore.xslice8.xt11.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xcore.xslice8.xt21.msky130_fd_pr__nfet_01v8[vdsat]
@@ -63,7 +68,7 @@ save xcore.xslice1.amp_p xcore.xslice1.amp_n xcore.xslice8.l1_p xcore.xslice8.l1
 + @m.xcore.xclkbuf.xtss1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xcore.xclkbuf.xtin1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xcore.xclkbuf.xtes1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcore.xbias.xrep.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcore.xbias.xrep1.msky130_fd_pr__nfet_01v8[vdsat]
 run
 
 * SWING
@@ -123,16 +128,17 @@ echo "cks_swing_mv = $&cks_swing_mv"
 echo "cke_swing_mv = $&cke_swing_mv"
 
 * TAIL HEADROOM
-meas tran vds_preamp find v(xcore.xslice1.tail_a) at=$&hold_low
+meas tran vds_preamp find v(xcore.xslice1.cas_a) at=$&hold_low
+meas tran vds_preamp_cascode find v(xcore.xslice1.tail_a) at=$&hold_low
 meas tran vds_latch1 find v(xcore.xslice8.l1_tail) at=$&hold_low
 meas tran vds_latch2 find v(xcore.xslice8.l2_tail) at=$&hold_high
 meas tran vds_xor find v(xcore.xencoder.xg2.tail) at=$&hold_high
 meas tran vds_rankg find v(xcore.xencoder.xlg2.tail) at=$&hold_low
 meas tran vds_rankb find v(xcore.xencoder.xlb2.tail) at=$&hold_high
 meas tran vds_follower find v(xcore.xencoder.xg2.blp) at=$&hold_high
-meas tran vds_clocks find v(xcore.xclkbuf.stail) at=$&hold_high
-meas tran vds_clockin find v(xcore.xclkbuf.intail) at=$&hold_high
-meas tran vds_clocke find v(xcore.xclkbuf.etail) at=$&hold_high
+meas tran vds_clocks find v(xcore.xclkbuf.stail_c) at=$&hold_high
+meas tran vds_clockin find v(xcore.xclkbuf.intail_c) at=$&hold_high
+meas tran vds_clocke find v(xcore.xclkbuf.etail_c) at=$&hold_high
 meas tran vds_replica find v(xcore.xbias.rep_tail) at=$&hold_high
 meas tran sat_preamp find @m.xcore.xslice1.xta1.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_low
 meas tran sat_latch1 find @m.xcore.xslice8.xt11.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_low
@@ -144,7 +150,7 @@ meas tran sat_follower find @m.xcore.xencoder.xg2.xshift.xtp.msky130_fd_pr__nfet
 meas tran sat_clocks find @m.xcore.xclkbuf.xtss1.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
 meas tran sat_clockin find @m.xcore.xclkbuf.xtin1.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
 meas tran sat_clocke find @m.xcore.xclkbuf.xtes1.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
-meas tran sat_replica find @m.xcore.xbias.xrep.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
+meas tran sat_replica find @m.xcore.xbias.xrep1.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
 let preamp_tail_margin_mv = (vds_preamp - sat_preamp)*1e3
 let latch1_tail_margin_mv = (vds_latch1 - sat_latch1)*1e3
 let latch2_tail_margin_mv = (vds_latch2 - sat_latch2)*1e3
@@ -167,6 +173,8 @@ echo "clock_tail_margin_mv = $&clocks_tail_margin_mv"
 echo "clockin_tail_margin_mv = $&clockin_tail_margin_mv"
 echo "clocke_tail_margin_mv = $&clocke_tail_margin_mv"
 echo "replica_tail_margin_mv = $&replica_tail_margin_mv"
+let cascode_vds_mv = (vds_preamp_cascode - vds_preamp)*1e3
+echo "preamp_cascode_vds_mv = $&cascode_vds_mv"
 let margin = vector(11)
 let margin[0] = preamp_tail_margin_mv
 let margin[1] = latch1_tail_margin_mv

@@ -103,6 +103,69 @@ Fix
    VBN at the first sample is within 0.5 % of its final value and refuses the search
    otherwise.
 
+Swing against the tails' drain voltage
+--------------------------------------
+
+Symptom
+   At the crossing ss, -40 C, 1.62 V with low passives the clock line stages swung 348.5 and
+   349.2 mV and the preamplifier 339.6 mV, 1.167 times its tt value; at ff_hot the
+   preamplifier fell to 268 mV (swing bench, schematic).
+Cause
+   The unit tail's current moves 20 % between a VDS of 0.17 V and 0.7 V. The replica tail sat
+   with the latch tails at 0.14 to 0.84 V, which follows the supply, while the preamplifier's
+   tails sat at 0.42 to 0.54 V (set by the input common mode) and the clock stages' at 0.54
+   to 1.08 V. A longer unit tail does not cure it: 20/1.0 still moves 9 % over the same range,
+   at six times the gate capacitance on VBN.
+Fix
+   The preamplifier pairs and the three clock-buffer stages now sit on an nfet_01v8_lvt
+   cascode at the latch clock devices' density (32/3 um a unit), whose gate VCAS is the
+   replica's own cascode gate, the lower-level clock high made by a follower of clock
+   density in the bias block. Every tail then sees the replica tail's VDS. The preamplifier
+   pairs became nfet_01v8_lvt 40/0.25, so that the cascode keeps about 0.1 V at the lowest tap
+   at ss_cold. With these, every gate's swing at the cold crossing lies within 285 to 304 mV.
+
+Tail headroom at the cold crossing
+----------------------------------
+
+Symptom
+   At ss, -40 C, 1.62 V with low passives the latch and rank tails had 33 mV of VDS - VDSAT
+   and the Gray XOR tails 29 mV.
+Cause
+   Every latch tail sits at the lower-level clock high less an LVT clock device's VGS, about
+   0.14 V there, against a VDSAT of 0.11 V for a 6/0.3 tail.
+Fix
+   The unit tail is 12/0.3 (W/L 40, VDSAT 78 mV at ss_cold) and the clock followers are twice
+   as wide at the same current (12 um a unit), which lifts the clock high by about 30 mV.
+   The latch and rank tails now keep 83 to 88 mV at that crossing and 114 to 119 mV at
+   ss_cold. The gate load on VBN doubled, which the start-up had to follow (below).
+
+Clock line stages at ff_hot
+---------------------------
+
+Symptom
+   The CKS line stage swung 251 mV at ff_hot once its tail current followed the replica.
+Cause
+   Its input pair was 10/0.15 for six units, so 300 mV of drive left part of the tail on the
+   wrong side at high temperature.
+Fix
+   The slice line stage's pair is 30/0.15 and the encoder line stage's 10/0.15, each at the
+   density of the other gates' switching pairs. The CKS stage now swings 292 mV at ff_hot.
+
+Start-up with twice the load on VBN
+-----------------------------------
+
+Symptom
+   With 12/0.3 unit tails the bias settled in 122 ns at ss_cold (project row 100 ns).
+Cause
+   Before release VBN is charged by the injector and the OTA floor alone, 38 and 16 uA at
+   ss_cold, and the gate load had doubled. Release took 113 ns of the 122.
+Fix
+   The injector is three unit resistors instead of six and the OTA tail mirrors two units a
+   side with twice the floor. The sensor is a tenth of a unit tail, so that release stays
+   below 75 % of I_u at ss, -40 C, 1.98 V with high passives (it had reached 93 %), where the
+   floor reference that sets the weak pfet rises with the supply. Settling is 36 to 71 ns at
+   the corners and crossings run, and release lies between 33 and 72 % of I_u.
+
 Simulator traps
 ---------------
 

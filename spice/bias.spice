@@ -1,4 +1,4 @@
-.subckt bias VREF PD VBN VDD VSS
+.subckt bias VREF PD VBN VCAS VDD VSS
 
 * POWER-DOWN BUFFER
 xpdn active PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives about 50 fF of switch gates
@@ -7,44 +7,56 @@ xsln sleep active VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xslp sleep active VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SWING DIVIDER
-xrd8 VREF div7 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
-xrd7 div7 div6 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
-xrd6 div6 div5 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
-xrd5 div5 div4 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
-xrd4 div4 div3 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
-xrd3 div3 div2 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
-xrd2 div2 vsw VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
-xrd1 vsw div_bottom VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
+xrd8 VREF div7 VSS sky130_fd_pr__res_high_po w=1.41 l=20.4 $ 16 times a unit bar's area, 0.4 % sigma a bar
+xrd7 div7 div6 VSS sky130_fd_pr__res_high_po w=1.41 l=20.4
+xrd6 div6 div5 VSS sky130_fd_pr__res_high_po w=1.41 l=20.4
+xrd5 div5 div4 VSS sky130_fd_pr__res_high_po w=1.41 l=20.4
+xrd4 div4 div3 VSS sky130_fd_pr__res_high_po w=1.41 l=20.4
+xrd3 div3 div2 VSS sky130_fd_pr__res_high_po w=1.41 l=20.4
+xrd2 div2 vsw VSS sky130_fd_pr__res_high_po w=1.41 l=20.4
+xrd1 vsw div_bottom VSS sky130_fd_pr__res_high_po w=1.41 l=20.4
 xdsw div_bottom active VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 35 Ohm, raises the tap 0.5 %
 
 * REPLICA
-* The replica tail sits under a copy of a latch clock device whose gate is at the lower-level
-* clock high, so its drain follows the gate tails' and output conductance does not move the
-* swing with the supply. The copy drops into triode at ss_cold, which only lowers that drain.
-xrep rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit tail
-xcas vbp clock_high rep_tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ a clock device at a third of its current
-xlvl VDD VDD clock_high clock_high sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ isolated well, clock follower density
+* Four unit tails under a cascode at the latch clock devices' density, whose gate is held at
+* the lower-level clock high by a follower of clock density. The replica tails' drains then
+* sit where the latch tails' do, and every cascoded tail in the converter takes the same gate
+* (VCAS), so output conductance does not move the swing with the supply or the corner.
+xrep1 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four units halve the replica's mismatch
+xrep2 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrep3 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrep4 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcas vbp VCAS rep_tail VSS sky130_fd_pr__nfet_01v8_lvt w=42.68 l=0.15 ad=12.38 as=12.38 pd=86.52 ps=86.52 $ 32/3 um a unit, as a latch clock device
+xlvl VDD VDD VCAS VCAS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ isolated well, clock follower density
 * The follower's load is resistive, not a VBN tail, because a tail on VBN would pull the
 * cascode gate down as VBN rises and latch the loop at the rail.
-xrl1 clock_high level1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06 $ three units, about 50 uA
+xrl1 VCAS level1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06 $ three units, about 50 uA
 xrl2 level1 level2 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xrl3 level2 level_bottom VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xlsw level_bottom active VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ open in power-down
-xdio vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ VSG 1.21 V at ss_cold leaves 0.41 V to the cascode and the replica tail
-xmry y vbp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same as the diode
+xcdec VSS VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.2 pF holds VCAS against the clock stages' tails
+xdio vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ four units; VSG 1.21 V at ss_cold leaves 0.41 V to the cascode and the tails
+xmry y vbp VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ same as the diode
+* Y is four unit currents into R_u/8, so it sits at VSW/2.
 xry1 y VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xry2 y VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
+xry3 y VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
+xry4 y VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
+xry5 y VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
+xry6 y VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
+xry7 y VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
+xry8 y VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xvbpu vbp active VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OTA
 * The pair is wide and short because its tail has only 0.28 V at ss_cold. Its bodies
 * sit on the common source, in their own n-well, to keep body effect out of that headroom.
-xtl1 ota_tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one unit each from VBP
-xtl2 ota_tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtl1 ota_tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ half the diode each, two units, to slew the gates of 12/0.3 tails
+xtl2 ota_tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xiny VBN y ota_tail ota_tail sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ Y on the output side, so the loop is negative
 xinr mirror vsw ota_tail ota_tail sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xldm mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ W/L 20 keeps the mirror near VBN
-xldo VBN mirror VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xldm mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ W/L 40 keeps the mirror near VBN
+xldo VBN mirror VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xvbnd VBN sleep VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears 4.3 pF in a few ns
 
 * OTA FLOOR
@@ -58,14 +70,14 @@ xrf6 floor5 floor6 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xrf7 floor6 floor7 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xrf8 floor7 floor_bottom VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xfsw floor_bottom active VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflm ota_tail floor_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 to 27 uA
+xflm ota_tail floor_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 to 54 uA
 xflu floor_gate active VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * START-UP SENSOR
 * The weak pfet mirrors the floor reference instead of having its gate on VSS. A gate on
 * VSS needs l=20 for 0.5 uA, and that channel on the sense node delays release past 60 % of I_u.
 xweak sense floor_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/20 of the floor reference
-xsns sense VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/14 of a unit tail
+xsns sense VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ a tenth of a unit tail; releases below 70 % of I_u at 1.98 V
 xspu sense active VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * START-UP INJECTOR
@@ -74,13 +86,10 @@ xnbp inject_n active VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xnan inject_n sense nand_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnbn nand_mid active VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xisw inject inject_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Six units set the injected current, so it stays under half the OTA sink at ff_hot
+* Three units set the injected current, so it stays under half the OTA sink at ff_hot
 * and tracks the supply far less than a pfet source would.
 xri1 inject inject1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xri2 inject1 inject2 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
-xri3 inject2 inject3 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
-xri4 inject3 inject4 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
-xri5 inject4 inject5 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
-xri6 inject5 VBN VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
+xri3 inject2 VBN VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 
 .ends

@@ -1,27 +1,29 @@
-.subckt slice VINP VINN VRP VRN CKP CKN VBN TP TN VDD VSS
+.subckt slice VINP VINN VRP VRN CKP CKN VBN VCAS TP TN VDD VSS
 
 * PREAMPLIFIER
 * Pair A sets VINP against VRP and pair B sets VINN against VRN. Their drains cross, so
 * amp_p - amp_n follows (VINP - VINN) - (VRP - VRN) and the input common mode cancels.
-xa1 amp_n VINP tail_a VSS sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ W*L 6 um2 for matching
-xa2 amp_p VRP tail_a VSS sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ W*L 6 um2 for matching
-xb1 amp_p VINN tail_b VSS sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ W*L 6 um2 for matching
-xb2 amp_n VRN tail_b VSS sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ W*L 6 um2 for matching
+xa1 amp_n VINP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ LVT leaves the cascode 0.1 V at the lowest tap at ss_cold
+xa2 amp_p VRP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ W*L 10 um2 for matching
+xb1 amp_p VINN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xb2 amp_n VRN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* preamp tails, 2 units a pair
-xta1 tail_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xta2 tail_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtb1 tail_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtb2 tail_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* PREAMP TAILS
+* Each pair's two unit tails sit under a cascode at the clock devices' density, whose gate is
+* the replica's cascode bias. The tails then see the replica tail's VDS at every input common
+* mode, so the pair currents and the swing follow the replica.
+xca tail_a VCAS cas_a VSS sky130_fd_pr__nfet_01v8_lvt w=21.34 l=0.15 ad=6.19 as=6.19 pd=43.26 ps=43.26 $ two thirds of a latch clock device
+xcb tail_b VCAS cas_b VSS sky130_fd_pr__nfet_01v8_lvt w=21.34 l=0.15 ad=6.19 as=6.19 pd=43.26 ps=43.26
+xta1 cas_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xta2 cas_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtb1 cas_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtb2 cas_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * preamp loads, R_u/2 a side
 xra1 VDD amp_p VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xra2 VDD amp_p VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xrb1 VDD amp_n VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xrb2 VDD amp_n VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
-
-cw_amp_p amp_p VSS 2f $ 20 um to L1
-cw_amp_n amp_n VSS 2f $ 20 um to L1
 
 * LATCH L1
 * Tracks while CK is high and regenerates from the falling edge.
@@ -33,9 +35,9 @@ xc1t l1_track CKP l1_tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as
 xc1h l1_hold CKN l1_tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide to leave the tail 50 mV over VDSAT
 
 * L1 tail, 3 units
-xt11 l1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt12 l1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt13 l1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt11 l1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xt12 l1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xt13 l1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * L1 loads, R_u/3 a side
 xr1p1 VDD l1_p VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
@@ -44,9 +46,6 @@ xr1p3 VDD l1_p VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xr1n1 VDD l1_n VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xr1n2 VDD l1_n VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xr1n3 VDD l1_n VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
-
-cw_l1_p l1_p VSS 2f $ 20 um to L2
-cw_l1_n l1_n VSS 2f $ 20 um to L2
 
 * LATCH L2
 * Transparent while CK is low, holds while CK is high.
@@ -63,9 +62,9 @@ xc2t l2_track CKN l2_tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as
 xc2h l2_hold CKP l2_tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide to leave the tail 50 mV over VDSAT
 
 * L2 tail, 3 units
-xt21 l2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt22 l2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt23 l2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt21 l2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xt22 l2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xt23 l2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * L2 loads, R_u/3 a side
 xr2p1 VDD TP VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
