@@ -18,16 +18,17 @@ xrd1 vsw div_bottom VSS sky130_fd_pr__res_high_po w=1.41 l=20.4
 xdsw div_bottom active VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 35 Ohm, raises the tap 0.5 %
 
 * REPLICA
-* Four unit tails under a cascode at the latch clock devices' density, whose gate is held at
-* the lower-level clock high by a follower of clock density. The replica tails' drains then
-* sit where the latch tails' do, and every cascoded tail in the converter takes the same gate
-* (VCAS), so output conductance does not move the swing with the supply or the corner.
+* Four unit tails under an LVT cascode of 16 um a unit, whose gate VCAS is held at the
+* lower-level clock high by a follower of clock density. The replica tails' drains then sit
+* within 10 mV of the latch tails', and every cascoded tail in the converter takes the same
+* gate at the same density, so output conductance does not move the swing with the supply
+* or the corner.
 xrep1 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four units halve the replica's mismatch
 xrep2 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrep3 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrep4 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xcas vbp VCAS rep_tail VSS sky130_fd_pr__nfet_01v8_lvt w=42.68 l=0.15 ad=12.38 as=12.38 pd=86.52 ps=86.52 $ 32/3 um a unit, as a latch clock device
-xlvl VDD VDD VCAS VCAS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ isolated well, clock follower density
+xcas vbp VCAS rep_tail VSS sky130_fd_pr__nfet_01v8_lvt w=64.02 l=0.15 ad=18.57 as=18.57 pd=129.2 ps=129.2 $ 16 um a unit
+xlvl VDD VDD VCAS VCAS sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ isolated well, clock follower density
 * The follower's load is resistive, not a VBN tail, because a tail on VBN would pull the
 * cascode gate down as VBN rises and latch the loop at the rail.
 xrl1 VCAS level1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06 $ three units, about 50 uA

@@ -4,7 +4,7 @@
 * Four units on R_u/4 drive the slice line stage's wide pair.
 xin1 pren CLKP intail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ full steering from 0.2 V single-ended
 xin2 prep CLKN intail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcin intail VCAS intail_c VSS sky130_fd_pr__nfet_01v8_lvt w=42.68 l=0.15 ad=12.38 as=12.38 pd=86.52 ps=86.52 $ cascode at the replica's density, so the tails see its VDS
+xcin intail VCAS intail_c VSS sky130_fd_pr__nfet_01v8_lvt w=64.02 l=0.15 ad=18.57 as=18.57 pd=129.2 ps=129.2 $ cascode at the replica's density, so the tails see its VDS
 xtin1 intail_c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit tails
 xtin2 intail_c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtin3 intail_c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -25,7 +25,7 @@ cw_pre2 pren VSS 8f
 * 0.35 ns at ss_hot.
 xsa1 sn prep stail VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ steers all twelve units with 300 mV at ff_hot
 xsa2 sp pren stail VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xcss stail VCAS stail_c VSS sky130_fd_pr__nfet_01v8_lvt w=128.04 l=0.15 ad=37.13 as=37.13 pd=256.66 ps=256.66
+xcss stail VCAS stail_c VSS sky130_fd_pr__nfet_01v8_lvt w=192.06 l=0.15 ad=55.7 as=55.7 pd=384.7 ps=384.7
 xtss1 stail_c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtss2 stail_c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtss3 stail_c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -65,9 +65,9 @@ xrsn12 VDD sn VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 
 * SLICE LINE FOLLOWERS
 * The followers sit in an isolated p-well with the body on the source, so the shift is VT0
-* plus overdrive only. LVT devices at 12 um a unit keep the lower-level high near 0.94 V at ss_cold.
-xfsp VDD sp CKSP CKSP sky130_fd_pr__nfet_01v8_lvt w=288 l=0.15 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 24 units at 12 um each
-xfsn VDD sn CKSN CKSN sky130_fd_pr__nfet_01v8_lvt w=288 l=0.15 ad=83.52 as=83.52 pd=576.58 ps=576.58
+* plus overdrive only. LVT devices at 18 um a unit keep the lower-level high near 0.94 V at ss_cold.
+xfsp VDD sp CKSP CKSP sky130_fd_pr__nfet_01v8_lvt w=432 l=0.15 ad=125.28 as=125.28 pd=864.58 ps=864.58 $ 24 units at 18 um each
+xfsn VDD sn CKSN CKSN sky130_fd_pr__nfet_01v8_lvt w=432 l=0.15 ad=125.28 as=125.28 pd=864.58 ps=864.58
 xtfsp1 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.2 mA slews the 1.5 pF of thirty clock pairs
 xtfsp2 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtfsp3 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -118,19 +118,26 @@ xtfsn23 CKSN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=2
 xtfsn24 CKSN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * ENCODER LINE STAGE
-xea1 en prep etail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a third of the slice line stage, as its current
-xea2 ep pren etail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xces etail VCAS etail_c VSS sky130_fd_pr__nfet_01v8_lvt w=21.34 l=0.15 ad=6.19 as=6.19 pd=43.26 ps=43.26
+* Four units on R_u/4 keep CKE from lagging CKS behind the wider followers.
+xea1 en prep etail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ the slice line stage's density
+xea2 ep pren etail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xces etail VCAS etail_c VSS sky130_fd_pr__nfet_01v8_lvt w=64.02 l=0.15 ad=18.57 as=18.57 pd=129.2 ps=129.2
 xtes1 etail_c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtes2 etail_c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrep1 VDD ep VSS sky130_fd_pr__res_high_po w=0.35 l=5.06 $ R_u/2 keeps 300 mV
+xtes3 etail_c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtes4 etail_c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrep1 VDD ep VSS sky130_fd_pr__res_high_po w=0.35 l=5.06 $ R_u/4 keeps 300 mV
 xrep2 VDD ep VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
+xrep3 VDD ep VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
+xrep4 VDD ep VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xren1 VDD en VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xren2 VDD en VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
+xren3 VDD en VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
+xren4 VDD en VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 
 * ENCODER LINE FOLLOWERS
-xfep VDD ep CKEP CKEP sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 4 units at 12 um each
-xfen VDD en CKEN CKEN sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xfep VDD ep CKEP CKEP sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 4 units at 18 um each
+xfen VDD en CKEN CKEN sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xtfep1 CKEP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ eight latches of load
 xtfep2 CKEP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtfep3 CKEP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -9,11 +9,11 @@ xb1 amp_p VINN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.
 xb2 amp_n VRN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * PREAMP TAILS
-* Each pair's two unit tails sit under a cascode at the clock devices' density, whose gate is
-* the replica's cascode bias. The tails then see the replica tail's VDS at every input common
+* Each pair's two unit tails sit under a cascode at the replica cascode's density, whose gate
+* is the replica's cascode bias. The tails then see the replica tail's VDS at every input common
 * mode, so the pair currents and the swing follow the replica.
-xca tail_a VCAS cas_a VSS sky130_fd_pr__nfet_01v8_lvt w=21.34 l=0.15 ad=6.19 as=6.19 pd=43.26 ps=43.26 $ two thirds of a latch clock device
-xcb tail_b VCAS cas_b VSS sky130_fd_pr__nfet_01v8_lvt w=21.34 l=0.15 ad=6.19 as=6.19 pd=43.26 ps=43.26
+xca tail_a VCAS cas_a VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 16 um a unit, as the replica's cascode
+xcb tail_b VCAS cas_b VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xta1 cas_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xta2 cas_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtb1 cas_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
