@@ -52,7 +52,7 @@ xvbpu vbp active VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * OTA
 * The pair is wide and short because its tail has only 0.28 V at ss_cold. Its bodies
 * sit on the common source, in their own n-well, to keep body effect out of that headroom.
-xtl1 ota_tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ half the diode each, two units, to slew the gates of 12/0.3 tails
+xtl1 ota_tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ half the diode each, so the sink stays twice the injector
 xtl2 ota_tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xiny VBN y ota_tail ota_tail sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ Y on the output side, so the loop is negative
 xinr mirror vsw ota_tail ota_tail sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
