@@ -14,7 +14,7 @@ xrd5 div5 div4 VSS sky130_fd_pr__res_high_po w=1.41 l=20.4
 xrd4 div4 div3 VSS sky130_fd_pr__res_high_po w=1.41 l=20.4
 xrd3 div3 div2 VSS sky130_fd_pr__res_high_po w=1.41 l=20.4
 xrd2 div2 vsw VSS sky130_fd_pr__res_high_po w=1.41 l=20.4
-xrd1 vsw div_bottom VSS sky130_fd_pr__res_high_po w=1.41 l=20.4
+xrd1 vsw div_bottom VSS sky130_fd_pr__res_high_po w=1.41 l=21.2 $ 4 % long, so the gates, which lose 3 % to steering and the mirror, swing 300 mV at tt
 xdsw div_bottom active VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 35 Ohm, raises the tap 0.5 %
 
 * REPLICA
