@@ -1,42 +1,71 @@
 frameflash encoder testbench
 
+.param period=2n edge=50p
+* The pin clock leads by about the buffer's delay, so CKS and CKE cross near 1 ns (rising)
+* and 2 ns (falling) of every period.
+.param lead=0.7n
+.param skew=0
+
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vlow low 0 {vdd-0.3}
 vref ref 0 1.2
 rref ref vref 10
-vpd pd 0 0
-xbias vref pd vbn vdd 0 bias
-cw_vbn vbn 0 150f $ bias distribution
+vpd pdsrc 0 0
+rpd pdsrc pd 100
+xbias vref pd vbn vcas vdd 0 bias
+cw_vbn vbn 0 150f $ bias distribution, as in the core
+cw_vcas vcas 0 100f $ beside VBN
 
 * CLOCK
-* A bench pulse through 1 kOhm at the lower level stands in for the CKE line of the clock
-* buffer. The source leads by 200 ps, the delay of the 1 kOhm into the clock pairs at tt, so
-* CK crosses at the encoder pins near 1 ns (rising) and 2 ns (falling) of every 2 ns period.
-vckp ckpd 0 pulse({vdd-0.95} {vdd-0.65} 0.775n 50p 50p 0.95n 2n)
-vckn cknd 0 pulse({vdd-0.65} {vdd-0.95} 0.775n 50p 50p 0.95n 2n)
-rckp ckpd ckp 1k
-rckn cknd ckn 1k
+vclkp clkpsrc 0 pulse({vdd-0.45} {vdd-0.15} {lead} {edge} {edge} {period/2-edge} {period})
+vclkn clknsrc 0 pulse({vdd-0.15} {vdd-0.45} {lead} {edge} {edge} {period/2-edge} {period})
+rclkp clkpsrc clkp 50
+rclkn clknsrc clkn 50
+xclkbuf clkp clkn vbn vcas cksp cksn ckep cken vdd 0 clkbuf
+cw_cksp cksp 0 60f $ slice column line
+cw_cksn cksn 0 60f
+cw_ckep ckep 0 25f $ line to the encoder ranks
+cw_cken cken 0 25f
+
+* CLOCK LOAD OF THE SLICES
+* The fifteen slices load CKS with their clock pairs only. Each group is lumped into one
+* device of the summed width a position, on the summed tails, with its drains on a copy of
+* the data pair's source.
+xsd1 vdd vdd slice_n1 0 sky130_fd_pr__nfet_01v8_lvt w=450 l=0.2 ad=130.5 as=130.5 pd=900.58 ps=900.58 $ 15 L1 data pairs
+xsc1t slice_n1 cksp slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 ad=139.2 as=139.2 pd=960.58 ps=960.58 $ 15 clock devices
+xsc1h slice_n1 cksn slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 ad=139.2 as=139.2 pd=960.58 ps=960.58
+xst1 slice_tail1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=540 l=0.3 ad=156.6 as=156.6 pd=1080.58 ps=1080.58 $ 45 unit tails
+xsd2 vdd vdd slice_n2 0 sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 15 L2 data pairs
+xsc2t slice_n2 cksn slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 ad=139.2 as=139.2 pd=960.58 ps=960.58
+xsc2h slice_n2 cksp slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 ad=139.2 as=139.2 pd=960.58 ps=960.58
+xst2 slice_tail2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=540 l=0.3 ad=156.6 as=156.6 pd=1080.58 ps=1080.58
+
+* PREAMP TAILS OF THE SLICES
+* Thirty cascoded preamp tails, lumped, so that VBN and VCAS carry their real gate load.
+xpc vdd vcas preamp_tail 0 sky130_fd_pr__nfet_01v8_lvt w=640.2 l=0.15 ad=185.66 as=185.66 pd=1280.98 ps=1280.98
+xpt preamp_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=720 l=0.3 ad=208.8 as=208.8 pd=1440.58 ps=1440.58 $ 60 unit tails
 
 * THERMOMETER CODE
-* Bit k of code i starts to move at 2i ns, the falling crossing of CK, as a slice L2 output
-* would when CKE lags CKS by the full 30 ps. The sequence is the sixteen codes in the order
-* 0 15 1 14 ... 7 8, then seven single bubbles, each followed by a distant code.
-vbit1 bit1 0 pwl(0 0 4n 0 4.05n 1 42n 1 42.05n 0 44n 0 44.05n 1 62n 1 62.05n 0)
-vbit2 bit2 0 pwl(0 0 4n 0 4.05n 1 6n 1 6.05n 0 8n 0 8.05n 1 50n 1 50.05n 0 52n 0 52.05n 1 62n 1 62.05n 0)
-vbit3 bit3 0 pwl(0 0 4n 0 4.05n 1 6n 1 6.05n 0 8n 0 8.05n 1 10n 1 10.05n 0 12n 0 12.05n 1 42n 1 42.05n 0 44n 0 44.05n 1 48n 1 48.05n 0 50n 0 50.05n 1 62n 1 62.05n 0)
-vbit4 bit4 0 pwl(0 0 4n 0 4.05n 1 6n 1 6.05n 0 8n 0 8.05n 1 10n 1 10.05n 0 12n 0 12.05n 1 14n 1 14.05n 0 16n 0 16.05n 1 42n 1 42.05n 0 44n 0 44.05n 1 48n 1 48.05n 0 52n 0 52.05n 1 54n 1 54.05n 0 56n 0 56.05n 1 62n 1 62.05n 0)
-vbit5 bit5 0 pwl(0 0 4n 0 4.05n 1 6n 1 6.05n 0 8n 0 8.05n 1 10n 1 10.05n 0 12n 0 12.05n 1 14n 1 14.05n 0 16n 0 16.05n 1 18n 1 18.05n 0 20n 0 20.05n 1 34n 1 34.05n 0 36n 0 36.05n 1 42n 1 42.05n 0 44n 0 44.05n 1 48n 1 48.05n 0 52n 0 52.05n 1 62n 1 62.05n 0)
-vbit6 bit6 0 pwl(0 0 4n 0 4.05n 1 6n 1 6.05n 0 8n 0 8.05n 1 10n 1 10.05n 0 12n 0 12.05n 1 14n 1 14.05n 0 16n 0 16.05n 1 18n 1 18.05n 0 20n 0 20.05n 1 22n 1 22.05n 0 24n 0 24.05n 1 42n 1 42.05n 0 44n 0 44.05n 1 48n 1 48.05n 0 52n 0 52.05n 1 54n 1 54.05n 0 56n 0 56.05n 1 62n 1 62.05n 0)
-vbit7 bit7 0 pwl(0 0 4n 0 4.05n 1 6n 1 6.05n 0 8n 0 8.05n 1 10n 1 10.05n 0 12n 0 12.05n 1 14n 1 14.05n 0 16n 0 16.05n 1 18n 1 18.05n 0 20n 0 20.05n 1 22n 1 22.05n 0 24n 0 24.05n 1 26n 1 26.05n 0 28n 0 28.05n 1 34n 1 34.05n 0 36n 0 36.05n 1 40n 1 40.05n 0 44n 0 44.05n 1 48n 1 48.05n 0 52n 0 52.05n 1 54n 1 54.05n 0 56n 0 56.05n 1 60n 1 60.05n 0)
-vbit8 bit8 0 pwl(0 0 4n 0 4.05n 1 6n 1 6.05n 0 8n 0 8.05n 1 10n 1 10.05n 0 12n 0 12.05n 1 14n 1 14.05n 0 16n 0 16.05n 1 18n 1 18.05n 0 20n 0 20.05n 1 22n 1 22.05n 0 24n 0 24.05n 1 26n 1 26.05n 0 28n 0 28.05n 1 30n 1 30.05n 0 32n 0 32.05n 1 34n 1 34.05n 0 36n 0 36.05n 1 40n 1 40.05n 0 44n 0 44.05n 1 48n 1 48.05n 0 52n 0 52.05n 1 54n 1 54.05n 0 56n 0 56.05n 1 58n 1 58.05n 0)
-vbit9 bit9 0 pwl(0 0 4n 0 4.05n 1 6n 1 6.05n 0 8n 0 8.05n 1 10n 1 10.05n 0 12n 0 12.05n 1 14n 1 14.05n 0 16n 0 16.05n 1 18n 1 18.05n 0 20n 0 20.05n 1 22n 1 22.05n 0 24n 0 24.05n 1 26n 1 26.05n 0 28n 0 28.05n 1 30n 1 30.05n 0 36n 0 36.05n 1 40n 1 40.05n 0 44n 0 44.05n 1 48n 1 48.05n 0 52n 0 52.05n 1 54n 1 54.05n 0 56n 0 56.05n 1 60n 1 60.05n 0)
-vbit10 bit10 0 pwl(0 0 4n 0 4.05n 1 6n 1 6.05n 0 8n 0 8.05n 1 10n 1 10.05n 0 12n 0 12.05n 1 14n 1 14.05n 0 16n 0 16.05n 1 18n 1 18.05n 0 20n 0 20.05n 1 22n 1 22.05n 0 24n 0 24.05n 1 26n 1 26.05n 0 44n 0 44.05n 1 48n 1 48.05n 0 52n 0 52.05n 1 54n 1 54.05n 0 56n 0 56.05n 1 58n 1 58.05n 0)
-vbit11 bit11 0 pwl(0 0 4n 0 4.05n 1 6n 1 6.05n 0 8n 0 8.05n 1 10n 1 10.05n 0 12n 0 12.05n 1 14n 1 14.05n 0 16n 0 16.05n 1 18n 1 18.05n 0 20n 0 20.05n 1 22n 1 22.05n 0 38n 0 38.05n 1 40n 1 40.05n 0 44n 0 44.05n 1 48n 1 48.05n 0 52n 0 52.05n 1 54n 1 54.05n 0)
-vbit12 bit12 0 pwl(0 0 4n 0 4.05n 1 6n 1 6.05n 0 8n 0 8.05n 1 10n 1 10.05n 0 12n 0 12.05n 1 14n 1 14.05n 0 16n 0 16.05n 1 18n 1 18.05n 0 44n 0 44.05n 1 48n 1 48.05n 0 52n 0 52.05n 1 54n 1 54.05n 0)
-vbit13 bit13 0 pwl(0 0 4n 0 4.05n 1 6n 1 6.05n 0 8n 0 8.05n 1 10n 1 10.05n 0 12n 0 12.05n 1 14n 1 14.05n 0 44n 0 44.05n 1 48n 1 48.05n 0)
-vbit14 bit14 0 pwl(0 0 4n 0 4.05n 1 6n 1 6.05n 0 8n 0 8.05n 1 10n 1 10.05n 0)
-vbit15 bit15 0 pwl(0 0 4n 0 4.05n 1 6n 1 6.05n 0 46n 0 46.05n 1 48n 1 48.05n 0)
+* Bit k of code i starts to move at the CKS falling crossing near 2i ns, when the slices'
+* L2 opens. A real L2 output moves its clock-to-output delay later, so the bench is early by
+* that much and covers the hold race at rank G. The sequence is the sixteen codes in the
+* order 0 15 1 14 ... 7 8, then seven single bubbles, each followed by a distant code.
+vbit1 bit1 0 pwl(0 0 {4n+skew} 0 {4.05n+skew} 1 {42n+skew} 1 {42.05n+skew} 0 {44n+skew} 0 {44.05n+skew} 1 {62n+skew} 1 {62.05n+skew} 0)
+vbit2 bit2 0 pwl(0 0 {4n+skew} 0 {4.05n+skew} 1 {6n+skew} 1 {6.05n+skew} 0 {8n+skew} 0 {8.05n+skew} 1 {50n+skew} 1 {50.05n+skew} 0 {52n+skew} 0 {52.05n+skew} 1 {62n+skew} 1 {62.05n+skew} 0)
+vbit3 bit3 0 pwl(0 0 {4n+skew} 0 {4.05n+skew} 1 {6n+skew} 1 {6.05n+skew} 0 {8n+skew} 0 {8.05n+skew} 1 {10n+skew} 1 {10.05n+skew} 0 {12n+skew} 0 {12.05n+skew} 1 {42n+skew} 1 {42.05n+skew} 0 {44n+skew} 0 {44.05n+skew} 1 {48n+skew} 1 {48.05n+skew} 0 {50n+skew} 0 {50.05n+skew} 1 {62n+skew} 1 {62.05n+skew} 0)
+vbit4 bit4 0 pwl(0 0 {4n+skew} 0 {4.05n+skew} 1 {6n+skew} 1 {6.05n+skew} 0 {8n+skew} 0 {8.05n+skew} 1 {10n+skew} 1 {10.05n+skew} 0 {12n+skew} 0 {12.05n+skew} 1 {14n+skew} 1 {14.05n+skew} 0 {16n+skew} 0 {16.05n+skew} 1 {42n+skew} 1 {42.05n+skew} 0 {44n+skew} 0 {44.05n+skew} 1 {48n+skew} 1 {48.05n+skew} 0 {52n+skew} 0 {52.05n+skew} 1 {54n+skew} 1 {54.05n+skew} 0 {56n+skew} 0 {56.05n+skew} 1 {62n+skew} 1 {62.05n+skew} 0)
+vbit5 bit5 0 pwl(0 0 {4n+skew} 0 {4.05n+skew} 1 {6n+skew} 1 {6.05n+skew} 0 {8n+skew} 0 {8.05n+skew} 1 {10n+skew} 1 {10.05n+skew} 0 {12n+skew} 0 {12.05n+skew} 1 {14n+skew} 1 {14.05n+skew} 0 {16n+skew} 0 {16.05n+skew} 1 {18n+skew} 1 {18.05n+skew} 0 {20n+skew} 0 {20.05n+skew} 1 {34n+skew} 1 {34.05n+skew} 0 {36n+skew} 0 {36.05n+skew} 1 {42n+skew} 1 {42.05n+skew} 0 {44n+skew} 0 {44.05n+skew} 1 {48n+skew} 1 {48.05n+skew} 0 {52n+skew} 0 {52.05n+skew} 1 {62n+skew} 1 {62.05n+skew} 0)
+vbit6 bit6 0 pwl(0 0 {4n+skew} 0 {4.05n+skew} 1 {6n+skew} 1 {6.05n+skew} 0 {8n+skew} 0 {8.05n+skew} 1 {10n+skew} 1 {10.05n+skew} 0 {12n+skew} 0 {12.05n+skew} 1 {14n+skew} 1 {14.05n+skew} 0 {16n+skew} 0 {16.05n+skew} 1 {18n+skew} 1 {18.05n+skew} 0 {20n+skew} 0 {20.05n+skew} 1 {22n+skew} 1 {22.05n+skew} 0 {24n+skew} 0 {24.05n+skew} 1 {42n+skew} 1 {42.05n+skew} 0 {44n+skew} 0 {44.05n+skew} 1 {48n+skew} 1 {48.05n+skew} 0 {52n+skew} 0 {52.05n+skew} 1 {54n+skew} 1 {54.05n+skew} 0 {56n+skew} 0 {56.05n+skew} 1 {62n+skew} 1 {62.05n+skew} 0)
+vbit7 bit7 0 pwl(0 0 {4n+skew} 0 {4.05n+skew} 1 {6n+skew} 1 {6.05n+skew} 0 {8n+skew} 0 {8.05n+skew} 1 {10n+skew} 1 {10.05n+skew} 0 {12n+skew} 0 {12.05n+skew} 1 {14n+skew} 1 {14.05n+skew} 0 {16n+skew} 0 {16.05n+skew} 1 {18n+skew} 1 {18.05n+skew} 0 {20n+skew} 0 {20.05n+skew} 1 {22n+skew} 1 {22.05n+skew} 0 {24n+skew} 0 {24.05n+skew} 1 {26n+skew} 1 {26.05n+skew} 0 {28n+skew} 0 {28.05n+skew} 1 {34n+skew} 1 {34.05n+skew} 0 {36n+skew} 0 {36.05n+skew} 1 {40n+skew} 1 {40.05n+skew} 0 {44n+skew} 0 {44.05n+skew} 1 {48n+skew} 1 {48.05n+skew} 0 {52n+skew} 0 {52.05n+skew} 1 {54n+skew} 1 {54.05n+skew} 0 {56n+skew} 0 {56.05n+skew} 1 {60n+skew} 1 {60.05n+skew} 0)
+vbit8 bit8 0 pwl(0 0 {4n+skew} 0 {4.05n+skew} 1 {6n+skew} 1 {6.05n+skew} 0 {8n+skew} 0 {8.05n+skew} 1 {10n+skew} 1 {10.05n+skew} 0 {12n+skew} 0 {12.05n+skew} 1 {14n+skew} 1 {14.05n+skew} 0 {16n+skew} 0 {16.05n+skew} 1 {18n+skew} 1 {18.05n+skew} 0 {20n+skew} 0 {20.05n+skew} 1 {22n+skew} 1 {22.05n+skew} 0 {24n+skew} 0 {24.05n+skew} 1 {26n+skew} 1 {26.05n+skew} 0 {28n+skew} 0 {28.05n+skew} 1 {30n+skew} 1 {30.05n+skew} 0 {32n+skew} 0 {32.05n+skew} 1 {34n+skew} 1 {34.05n+skew} 0 {36n+skew} 0 {36.05n+skew} 1 {40n+skew} 1 {40.05n+skew} 0 {44n+skew} 0 {44.05n+skew} 1 {48n+skew} 1 {48.05n+skew} 0 {52n+skew} 0 {52.05n+skew} 1 {54n+skew} 1 {54.05n+skew} 0 {56n+skew} 0 {56.05n+skew} 1 {58n+skew} 1 {58.05n+skew} 0)
+vbit9 bit9 0 pwl(0 0 {4n+skew} 0 {4.05n+skew} 1 {6n+skew} 1 {6.05n+skew} 0 {8n+skew} 0 {8.05n+skew} 1 {10n+skew} 1 {10.05n+skew} 0 {12n+skew} 0 {12.05n+skew} 1 {14n+skew} 1 {14.05n+skew} 0 {16n+skew} 0 {16.05n+skew} 1 {18n+skew} 1 {18.05n+skew} 0 {20n+skew} 0 {20.05n+skew} 1 {22n+skew} 1 {22.05n+skew} 0 {24n+skew} 0 {24.05n+skew} 1 {26n+skew} 1 {26.05n+skew} 0 {28n+skew} 0 {28.05n+skew} 1 {30n+skew} 1 {30.05n+skew} 0 {36n+skew} 0 {36.05n+skew} 1 {40n+skew} 1 {40.05n+skew} 0 {44n+skew} 0 {44.05n+skew} 1 {48n+skew} 1 {48.05n+skew} 0 {52n+skew} 0 {52.05n+skew} 1 {54n+skew} 1 {54.05n+skew} 0 {56n+skew} 0 {56.05n+skew} 1 {60n+skew} 1 {60.05n+skew} 0)
+vbit10 bit10 0 pwl(0 0 {4n+skew} 0 {4.05n+skew} 1 {6n+skew} 1 {6.05n+skew} 0 {8n+skew} 0 {8.05n+skew} 1 {10n+skew} 1 {10.05n+skew} 0 {12n+skew} 0 {12.05n+skew} 1 {14n+skew} 1 {14.05n+skew} 0 {16n+skew} 0 {16.05n+skew} 1 {18n+skew} 1 {18.05n+skew} 0 {20n+skew} 0 {20.05n+skew} 1 {22n+skew} 1 {22.05n+skew} 0 {24n+skew} 0 {24.05n+skew} 1 {26n+skew} 1 {26.05n+skew} 0 {44n+skew} 0 {44.05n+skew} 1 {48n+skew} 1 {48.05n+skew} 0 {52n+skew} 0 {52.05n+skew} 1 {54n+skew} 1 {54.05n+skew} 0 {56n+skew} 0 {56.05n+skew} 1 {58n+skew} 1 {58.05n+skew} 0)
+vbit11 bit11 0 pwl(0 0 {4n+skew} 0 {4.05n+skew} 1 {6n+skew} 1 {6.05n+skew} 0 {8n+skew} 0 {8.05n+skew} 1 {10n+skew} 1 {10.05n+skew} 0 {12n+skew} 0 {12.05n+skew} 1 {14n+skew} 1 {14.05n+skew} 0 {16n+skew} 0 {16.05n+skew} 1 {18n+skew} 1 {18.05n+skew} 0 {20n+skew} 0 {20.05n+skew} 1 {22n+skew} 1 {22.05n+skew} 0 {38n+skew} 0 {38.05n+skew} 1 {40n+skew} 1 {40.05n+skew} 0 {44n+skew} 0 {44.05n+skew} 1 {48n+skew} 1 {48.05n+skew} 0 {52n+skew} 0 {52.05n+skew} 1 {54n+skew} 1 {54.05n+skew} 0)
+vbit12 bit12 0 pwl(0 0 {4n+skew} 0 {4.05n+skew} 1 {6n+skew} 1 {6.05n+skew} 0 {8n+skew} 0 {8.05n+skew} 1 {10n+skew} 1 {10.05n+skew} 0 {12n+skew} 0 {12.05n+skew} 1 {14n+skew} 1 {14.05n+skew} 0 {16n+skew} 0 {16.05n+skew} 1 {18n+skew} 1 {18.05n+skew} 0 {44n+skew} 0 {44.05n+skew} 1 {48n+skew} 1 {48.05n+skew} 0 {52n+skew} 0 {52.05n+skew} 1 {54n+skew} 1 {54.05n+skew} 0)
+vbit13 bit13 0 pwl(0 0 {4n+skew} 0 {4.05n+skew} 1 {6n+skew} 1 {6.05n+skew} 0 {8n+skew} 0 {8.05n+skew} 1 {10n+skew} 1 {10.05n+skew} 0 {12n+skew} 0 {12.05n+skew} 1 {14n+skew} 1 {14.05n+skew} 0 {44n+skew} 0 {44.05n+skew} 1 {48n+skew} 1 {48.05n+skew} 0)
+vbit14 bit14 0 pwl(0 0 {4n+skew} 0 {4.05n+skew} 1 {6n+skew} 1 {6.05n+skew} 0 {8n+skew} 0 {8.05n+skew} 1 {10n+skew} 1 {10.05n+skew} 0)
+vbit15 bit15 0 pwl(0 0 {4n+skew} 0 {4.05n+skew} 1 {6n+skew} 1 {6.05n+skew} 0 {46n+skew} 0 {46.05n+skew} 1 {48n+skew} 1 {48.05n+skew} 0)
 
 * CML DRIVERS
 * Each side is a Thevenin copy of a slice output (VDD or VDD-0.3 V behind its 2 kOhm load).
@@ -101,8 +130,40 @@ etn15 tnd15 vdd bit15 0 -0.3
 rtp15 tpd15 tp15 2k
 rtn15 tnd15 tn15 2k
 
+* SLICE TO ENCODER WIRES
+cw_tp1 tp1 0 8f $ 80 um, as in the core
+cw_tn1 tn1 0 8f
+cw_tp2 tp2 0 8f
+cw_tn2 tn2 0 8f
+cw_tp3 tp3 0 8f
+cw_tn3 tn3 0 8f
+cw_tp4 tp4 0 8f
+cw_tn4 tn4 0 8f
+cw_tp5 tp5 0 8f
+cw_tn5 tn5 0 8f
+cw_tp6 tp6 0 8f
+cw_tn6 tn6 0 8f
+cw_tp7 tp7 0 8f
+cw_tn7 tn7 0 8f
+cw_tp8 tp8 0 8f
+cw_tn8 tn8 0 8f
+cw_tp9 tp9 0 8f
+cw_tn9 tn9 0 8f
+cw_tp10 tp10 0 8f
+cw_tn10 tn10 0 8f
+cw_tp11 tp11 0 8f
+cw_tn11 tn11 0 8f
+cw_tp12 tp12 0 8f
+cw_tn12 tn12 0 8f
+cw_tp13 tp13 0 8f
+cw_tn13 tn13 0 8f
+cw_tp14 tp14 0 8f
+cw_tn14 tn14 0 8f
+cw_tp15 tp15 0 8f
+cw_tn15 tn15 0 8f
+
 * ENCODER
-xenc tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 tp5 tn5 tp6 tn6 tp7 tn7 tp8 tn8 tp9 tn9 tp10 tn10 tp11 tn11 tp12 tn12 tp13 tn13 tp14 tn14 tp15 tn15 ckp ckn vbn dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 vdd 0 encoder
+xenc tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 tp5 tn5 tp6 tn6 tp7 tn7 tp8 tn8 tp9 tn9 tp10 tn10 tp11 tn11 tp12 tn12 tp13 tn13 tp14 tn14 tp15 tn15 ckep cken vbn dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 vdd 0 encoder
 
 * OUTPUT LOAD
 cdp3 dp3 0 20f
@@ -115,13 +176,28 @@ cdp0 dp0 0 20f
 cdn0 dn0 0 20f
 
 .control
-save dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 ckp ckn xenc.gray2p xenc.g2p @m.xenc.xg0a.xt1.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xg0a.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xg0.xt1.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xg0.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xb0.xt1.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xb0.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xlg3.xt1.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xlg3.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xlb0.xt1.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xlb0.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xg0.xshift.xtp.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xg0.xshift.xtp.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xb0.xshift.xtp.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xb0.xshift.xtp.msky130_fd_pr__nfet_01v8[vdsat]
+save cksp cksn
+
+* CLOCK TIMING
+* A short first run finds the CKS falling crossing of this corner, and the stimulus is moved
+* onto it before the full run.
+tran 5p 4.5n
+meas tran cks_fall when v(cksp)=v(cksn) fall=1 from=3n
+let shift = cks_fall - 4e-9
+alterparam skew=$&shift
+reset
+save dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 cksp cksn ckep cken xenc.gray2p xenc.g2p @m.xenc.xg0a.xt1a.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xg0a.xt1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xg0.xt1a.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xg0.xt1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xb0.xt1a.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xb0.xt1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xlg3.xt1a.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xlg3.xt1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xlb0.xt1a.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xlb0.xt1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xg0.xshift.xtpa.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xg0.xshift.xtpa.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xb0.xshift.xtpa.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xb0.xshift.xtpa.msky130_fd_pr__nfet_01v8[vdsat]
 tran 5p 62.1n
 linearize
+meas tran launch when v(cksp)=v(cksn) fall=1 from=3n
+meas tran cke_fall when v(ckep)=v(cken) fall=1 from=3n
+meas tran cke_rise when v(ckep)=v(cken) rise=1 from=2n
+let fall_shift = cke_fall - 4e-9
+let rise_shift = cke_rise - 3e-9
 
 * SAMPLED CODES
-* Code i is read 250 ps before CK falls at the pins at 2i+4 ns, at the end of the high phase
-* in which rank B holds it, before the slow 1 kOhm clock edge starts to move there.
+* Code i is read 250 ps before CKE falls near 2i+4 ns, at the end of the high phase in which
+* rank B holds it.
 compose index values 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 19 21 23 25 27 29
 compose bubble values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1
 compose expect values 0 15 1 14 2 13 3 12 4 11 5 10 6 9 7 8 7 8 3 12 0 2 6
@@ -137,7 +213,7 @@ let out_high = 0
 let out_low = 10
 let n = 0
 while n < length(index)
-  let point = floor((2e-9*index[n] + 4e-9 - 250e-12)/5e-12 + 0.5)
+  let point = floor((2e-9*index[n] + 4e-9 + fall_shift - 250e-12)/5e-12 + 0.5)
   let code = 8*(v(dp3)[point] gt v(dn3)[point]) + 4*(v(dp2)[point] gt v(dn2)[point]) + 2*(v(dp1)[point] gt v(dn1)[point]) + (v(dp0)[point] gt v(dn0)[point])
   let wanted = expect[n]
   let near = base[n]
@@ -174,84 +250,89 @@ let swing_mv = min(xor_swing_mv, latch_swing_mv)
 let output_swing_mv = 1000*(out_high - out_low)
 
 * INPUT TIMING
-* The thermometer inputs start to move at 10 ns; a negative figure means before CK falls at
-* the encoder pins.
-let clock = v(ckp) - v(ckn)
-meas tran clock_fall when clock=0 fall=5
-let input_after_clock_ps = 1e12*(10e-9 - clock_fall)
+* A negative figure means the inputs start to move before CKE falls at the encoder pins.
+let input_after_clock_ps = 1e12*(launch - cke_fall)
 
 * TAIL MARGIN
-* The least VDS - VDSAT read from the models, for a tail of each gate type, in the settled
-* part of both clock phases (250 ps before each CK crossing at the pins). For a moment at
-* every edge both sides of a lower-level pair sit near their crossing level, which is left out.
-let tail_margin_mv = 1000
-let margin = 1000*(@m.xenc.xg0a.xt1.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xg0a.xt1.msky130_fd_pr__nfet_01v8[vdsat])
-let least = 1000
+* The least VDS - VDSAT read from the models, for a tail of each gate type, 250 ps before
+* the CKE crossing that closes the rank the gate feeds. That is the falling crossing for the
+* Gray XORs, the rising one for the binary chain and both for the ranks. Gray bit 0 passes
+* three XORs and is still settling 250 ps before the rising crossing, and a tail dips while
+* both sides of its lower pair sit near their crossing level, so that point is left out.
+let tail_margin_mv = 10000
+let margin = 1000*(@m.xenc.xg0a.xt1a.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xg0a.xt1a.msky130_fd_pr__nfet_01v8[vdsat])
+let least = 10000
 let n = 4
 while n < 62
-  let point = floor((1e-9*n - 250e-12)/5e-12 + 0.5)
+  let point = floor((1e-9*n + fall_shift - 250e-12)/5e-12 + 0.5)
   let least = min(least, margin[point])
-  let n = n + 1
+  let n = n + 2
 end
 echo "margin_xor_first = $&least"
 let tail_margin_mv = min(tail_margin_mv, least)
-let margin = 1000*(@m.xenc.xg0.xt1.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xg0.xt1.msky130_fd_pr__nfet_01v8[vdsat])
-let least = 1000
+let margin = 1000*(@m.xenc.xg0.xt1a.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xg0.xt1a.msky130_fd_pr__nfet_01v8[vdsat])
+let least = 10000
 let n = 4
 while n < 62
-  let point = floor((1e-9*n - 250e-12)/5e-12 + 0.5)
+  let point = floor((1e-9*n + fall_shift - 250e-12)/5e-12 + 0.5)
   let least = min(least, margin[point])
-  let n = n + 1
+  let n = n + 2
 end
 echo "margin_xor_last = $&least"
 let tail_margin_mv = min(tail_margin_mv, least)
-let margin = 1000*(@m.xenc.xb0.xt1.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xb0.xt1.msky130_fd_pr__nfet_01v8[vdsat])
-let least = 1000
-let n = 4
+let margin = 1000*(@m.xenc.xb0.xt1a.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xb0.xt1a.msky130_fd_pr__nfet_01v8[vdsat])
+let least = 10000
+let n = 5
 while n < 62
-  let point = floor((1e-9*n - 250e-12)/5e-12 + 0.5)
+  let point = floor((1e-9*n + rise_shift - 250e-12)/5e-12 + 0.5)
   let least = min(least, margin[point])
-  let n = n + 1
+  let n = n + 2
 end
 echo "margin_xor_chain = $&least"
 let tail_margin_mv = min(tail_margin_mv, least)
-let margin = 1000*(@m.xenc.xlg3.xt1.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xlg3.xt1.msky130_fd_pr__nfet_01v8[vdsat])
-let least = 1000
+let margin = 1000*(@m.xenc.xlg3.xt1a.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xlg3.xt1a.msky130_fd_pr__nfet_01v8[vdsat])
+let least = 10000
 let n = 4
 while n < 62
-  let point = floor((1e-9*n - 250e-12)/5e-12 + 0.5)
+  let point = floor((1e-9*n + rise_shift - 250e-12)/5e-12 + 0.5)
+  if n - 2*floor(n/2) = 0
+    let point = floor((1e-9*n + fall_shift - 250e-12)/5e-12 + 0.5)
+  end
   let least = min(least, margin[point])
   let n = n + 1
 end
 echo "margin_latch_g = $&least"
 let tail_margin_mv = min(tail_margin_mv, least)
-let margin = 1000*(@m.xenc.xlb0.xt1.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xlb0.xt1.msky130_fd_pr__nfet_01v8[vdsat])
-let least = 1000
+let margin = 1000*(@m.xenc.xlb0.xt1a.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xlb0.xt1a.msky130_fd_pr__nfet_01v8[vdsat])
+let least = 10000
 let n = 4
 while n < 62
-  let point = floor((1e-9*n - 250e-12)/5e-12 + 0.5)
+  let point = floor((1e-9*n + rise_shift - 250e-12)/5e-12 + 0.5)
+  if n - 2*floor(n/2) = 0
+    let point = floor((1e-9*n + fall_shift - 250e-12)/5e-12 + 0.5)
+  end
   let least = min(least, margin[point])
   let n = n + 1
 end
 echo "margin_latch_b = $&least"
 let tail_margin_mv = min(tail_margin_mv, least)
-let margin = 1000*(@m.xenc.xg0.xshift.xtp.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xg0.xshift.xtp.msky130_fd_pr__nfet_01v8[vdsat])
-let least = 1000
+let margin = 1000*(@m.xenc.xg0.xshift.xtpa.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xg0.xshift.xtpa.msky130_fd_pr__nfet_01v8[vdsat])
+let least = 10000
 let n = 4
 while n < 62
-  let point = floor((1e-9*n - 250e-12)/5e-12 + 0.5)
+  let point = floor((1e-9*n + fall_shift - 250e-12)/5e-12 + 0.5)
   let least = min(least, margin[point])
-  let n = n + 1
+  let n = n + 2
 end
 echo "margin_follower = $&least"
 let tail_margin_mv = min(tail_margin_mv, least)
-let margin = 1000*(@m.xenc.xb0.xshift.xtp.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xb0.xshift.xtp.msky130_fd_pr__nfet_01v8[vdsat])
-let least = 1000
-let n = 4
+let margin = 1000*(@m.xenc.xb0.xshift.xtpa.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xb0.xshift.xtpa.msky130_fd_pr__nfet_01v8[vdsat])
+let least = 10000
+let n = 5
 while n < 62
-  let point = floor((1e-9*n - 250e-12)/5e-12 + 0.5)
+  let point = floor((1e-9*n + rise_shift - 250e-12)/5e-12 + 0.5)
   let least = min(least, margin[point])
-  let n = n + 1
+  let n = n + 2
 end
 echo "margin_follower_chain = $&least"
 let tail_margin_mv = min(tail_margin_mv, least)

@@ -2,6 +2,7 @@
 
 .param period={1/rate}
 .param lsb=0.0625 step={lsb/8} steps=144 warm=8
+.param common_mode=1.2 $ input common mode, the ladder's midpoint
 .param stop={(warm + steps + 4) * period}
 .csparam warm={warm} steps={steps} step={step}
 
@@ -29,8 +30,8 @@ rclkn clknsrc clkn 50
 * the clock's high phase. Every step lies half a step off the ideal transitions.
 bdiff diff 0 v = {-9*lsb} + step*(min(max(floor(time/period) - warm - 1
 + + min(max((time/period - floor(time/period) - 0.05)/0.05, 0), 1), 0), steps - 1) + 0.5)
-binp inpsrc 0 v = 1.2 + v(diff)/2
-binn innsrc 0 v = 1.2 - v(diff)/2
+binp inpsrc 0 v = {common_mode} + v(diff)/2
+binn innsrc 0 v = {common_mode} - v(diff)/2
 rinp inpsrc vinp 50
 rinn innsrc vinn 50
 

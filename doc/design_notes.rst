@@ -166,6 +166,96 @@ Fix
    floor reference that sets the weak pfet rises with the supply. Settling is 36 to 71 ns at
    the corners and crossings run, and release lies between 33 and 72 % of I_u.
 
+Tail headroom attempts
+----------------------
+
+The target was 100 mV of VDS - VDSAT on every tail at every corner and crossing. Three
+changes were made in turn and each was run on the swing bench at ss, -40 C, 1.62 V with
+low passives (schematic slice):
+
+#. Unit tails 12/0.3 and clock followers at 12 um a unit: the latch and rank tails reached
+   83 to 88 mV, the replica 74 mV.
+#. Clock followers at 18 um a unit (the VCAS follower with them): latch and rank tails 100
+   to 102 mV, the replica 88 mV and the preamplifier's tails 96 mV.
+#. The replica's and every cascode's density lowered to 16 um a unit: every tail at 101 mV
+   or more, the replica 103 mV.
+
+Centring the swing at 300 mV (below) then raised every tail current by 4 %, and the latch
+tails at that crossing now keep 97.6 mV. The crossings configuration holds every tail to
+90 mV. At the four locked corners the least margin is 123 mV (ss_cold).
+
+Clock edges and the encoder line
+--------------------------------
+
+Symptom
+   With the wider followers the CKS edges at ss_hot slowed from 368 ps to 462 ps (20 to
+   80 %), and CKE lagged CKS by 59 ps (project row 30 ps).
+Cause
+   The line stages' loads drove twice the follower gate capacitance.
+Fix
+   The input stage is four units on R_u/4, the slice line stage twelve units on R_u/12 and
+   the encoder line stage four units on R_u/4, each pair at 5 um a unit. The CKS edges are
+   now 355 ps at ss_hot and CKE leads CKS by 4 to 9 ps.
+
+Swing read during ringing
+-------------------------
+
+Symptom
+   With faster clock edges the swing bench read L1 at 347 mV at ss_hot, over the
+   specification's 345 mV, while the preamplifier read 291 mV.
+Cause
+   The bench read each gate 50 ps before the clock pins' edge, which is 300 ps before the
+   edge at the latches. L1 was still ringing from the last edge at that instant; its settled
+   output was 312 mV.
+Fix
+   The swing bench now stops the clock after twenty cycles and holds each phase for 4 ns, so
+   every gate is read settled. Settling at speed is left to the ramp, sine and encoder
+   benches.
+
+Swing centring
+--------------
+
+Symptom
+   Every gate swung 286 to 291 mV at tt, and under mismatch one sample of 30 fell to 256.6
+   mV (swing_mismatch bench, tt).
+Cause
+   Incomplete steering and the PMOS mirror's drain voltage take about 3 % off every gate
+   against the replica.
+Fix
+   The divider's bottom bar is 4 % long, so the swing reference sits 3.4 % above VREF/8 and
+   the gates swing 298 to 300 mV at tt. The 30 samples now lie within 266 to 332 mV at tt and
+   ss_cold. A wider, longer OTA input pair (80/1.0) to halve its offset was also tried, and
+   dropped: the phase margin fell to 35 deg at ss_cold.
+
+OTA tail at the cold crossing
+-----------------------------
+
+Symptom
+   With two units a side in the OTA tail, its VSD - VDSAT at ss, -40 C, 1.62 V with low
+   passives fell to 44 mV (145 mV at ss_cold in the first cut).
+Cause
+   The input pair carries twice the current at the same size, so its VSG takes the
+   headroom.
+Fix
+   None yet. The pair at twice the width kept 108 mV but cut the phase margin to 45 deg at ss,
+   -40 C, 1.98 V, and one unit a side left the injector at 77 % of the OTA's sink, above the
+   half that the start-up relies on. The tail stays in saturation at every corner and
+   crossing run.
+
+Unit tail as drawn
+------------------
+
+Symptom
+   With the extracted slice every slice gate swung 3.5 % less than with its schematic, while
+   the encoder, still a schematic, did not move.
+Cause
+   The layout draws a unit tail as two 6/0.3 fingers and the extraction writes them as two
+   devices. The kit's models give two 6/0.3 devices 3.4 to 5 % less current than one 12/0.3
+   device at the same gate voltage, and the replica was written as 12/0.3.
+Fix
+   Every unit tail in every schematic is written as the two 6/0.3 fingers that the layout
+   draws, so the replica and the drawn tails are the same device.
+
 Simulator traps
 ---------------
 

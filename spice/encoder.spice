@@ -1,8 +1,10 @@
 .subckt encoder_follower INP INN OUTP OUTN VBN VDD VSS
-xmp VDD INP OUTP OUTP sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ VGS 0.73 V at ss_cold keeps the high near 0.89 V
-xmn VDD INN OUTN OUTN sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xtp OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit tail
-xtn OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp VDD INP OUTP OUTP sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ isolated well, clock follower density, so the high is the lower-level clock high
+xmn VDD INN OUTN OUTN sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xtpa OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit tail
+xtpb OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtna OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtnb OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends encoder_follower
 
 .subckt encoder_xor AP AN BP BN YP YN VBN VDD VSS
@@ -19,19 +21,25 @@ xrn2 VDD YN VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xrn3 VDD YN VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 
 * UPPER QUAD
-xma1 YP AP LEFT VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ overdrive under 0.15 V at 150 uA
-xma2 YN AN LEFT VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xma3 YN AP RIGHT VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xma4 YP AN RIGHT VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xma1 YP AP LEFT VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ L 0.2 for less off-state leakage at ff_hot
+xma2 YN AN LEFT VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xma3 YN AP RIGHT VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xma4 YP AN RIGHT VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * LOWER PAIR
-xmb1 LEFT BLP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, so the tail keeps 0.15 V under a 0.89 V gate
-xmb2 RIGHT BLN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* The lower pair is longer and wider than a rank's clock pair. At L 0.2 it leaks less at
+* ff_hot, where the follower passes only about 275 mV, and its tail keeps over 100 mV above
+* VDSAT at ss_cold with low-resistance loads.
+xmb1 LEFT BLP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 16 um a unit
+xmb2 RIGHT BLN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * TAIL
-xt1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt1a TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt1b TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt2a TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt2b TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt3a TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt3b TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends encoder_xor
 
 .subckt encoder_latch DP DN CKT CKH QP QN VBN VDD VSS
@@ -45,7 +53,7 @@ xrn2 VDD QN VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xrn3 VDD QN VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 
 * DATA PAIR
-xmd1 QN DP TRACK VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as the XOR quad
+xmd1 QN DP TRACK VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmd2 QP DN TRACK VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * CROSS-COUPLED PAIR
@@ -53,13 +61,18 @@ xmx1 QN QP HOLD VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=3
 xmx2 QP QN HOLD VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * CLOCK PAIR
-xmc1 TRACK CKT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ tail keeps 0.15 V under a 0.9 V clock high
-xmc2 HOLD CKH TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* Each micron of width here adds about 3 ps to the CKE crossing at ss_hot, so the pair is
+* only as wide as the tail's 100 mV over VDSAT at ss_cold with low-resistance loads needs.
+xmc1 TRACK CKT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 12 um a unit
+xmc2 HOLD CKH TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * TAIL
-xt1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt1a TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt1b TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt2a TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt2b TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt3a TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt3b TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends encoder_latch
 
 .subckt encoder TP1 TN1 TP2 TN2 TP3 TN3 TP4 TN4 TP5 TN5 TP6 TN6 TP7 TN7 TP8 TN8 TP9 TN9 TP10 TN10 TP11 TN11 TP12 TN12 TP13 TN13 TP14 TN14 TP15 TN15 CKP CKN VBN DP3 DN3 DP2 DN2 DP1 DN1 DP0 DN0 VDD VSS
