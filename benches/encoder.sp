@@ -186,7 +186,7 @@ meas tran cks_fall when v(cksp)=v(cksn) fall=1 from=3n
 let shift = cks_fall - 4e-9
 alterparam skew=$&shift
 reset
-save dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 cksp cksn ckep cken xenc.gray2p xenc.g2p @m.xenc.xg0a.xt1a.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xg0a.xt1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xg0.xt1a.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xg0.xt1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xb0.xt1a.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xb0.xt1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xlg3.xt1a.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xlg3.xt1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xlb0.xt1a.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xlb0.xt1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xg0.xshift.xtpa.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xg0.xshift.xtpa.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xb0.xshift.xtpa.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xb0.xshift.xtpa.msky130_fd_pr__nfet_01v8[vdsat]
+save dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 cksp cksn ckep cken xenc.gray2p xenc.g2p @m.xenc.xg0a.xt1.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xg0a.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xg0.xt1.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xg0.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xb0.xt1.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xb0.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xlg3.xt1.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xlg3.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xlb0.xt1.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xlb0.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xg0.xshift.xtp.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xg0.xshift.xtp.msky130_fd_pr__nfet_01v8[vdsat] @m.xenc.xb0.xshift.xtp.msky130_fd_pr__nfet_01v8[vds] @m.xenc.xb0.xshift.xtp.msky130_fd_pr__nfet_01v8[vdsat]
 tran 5p 62.1n
 linearize
 meas tran launch when v(cksp)=v(cksn) fall=1 from=3n
@@ -260,7 +260,7 @@ let input_after_clock_ps = 1e12*(launch - cke_fall)
 * three XORs and is still settling 250 ps before the rising crossing, and a tail dips while
 * both sides of its lower pair sit near their crossing level, so that point is left out.
 let tail_margin_mv = 10000
-let margin = 1000*(@m.xenc.xg0a.xt1a.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xg0a.xt1a.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = 1000*(@m.xenc.xg0a.xt1.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xg0a.xt1.msky130_fd_pr__nfet_01v8[vdsat])
 let least = 10000
 let n = 4
 while n < 62
@@ -270,7 +270,7 @@ while n < 62
 end
 echo "margin_xor_first = $&least"
 let tail_margin_mv = min(tail_margin_mv, least)
-let margin = 1000*(@m.xenc.xg0.xt1a.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xg0.xt1a.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = 1000*(@m.xenc.xg0.xt1.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xg0.xt1.msky130_fd_pr__nfet_01v8[vdsat])
 let least = 10000
 let n = 4
 while n < 62
@@ -280,7 +280,7 @@ while n < 62
 end
 echo "margin_xor_last = $&least"
 let tail_margin_mv = min(tail_margin_mv, least)
-let margin = 1000*(@m.xenc.xb0.xt1a.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xb0.xt1a.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = 1000*(@m.xenc.xb0.xt1.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xb0.xt1.msky130_fd_pr__nfet_01v8[vdsat])
 let least = 10000
 let n = 5
 while n < 62
@@ -290,7 +290,7 @@ while n < 62
 end
 echo "margin_xor_chain = $&least"
 let tail_margin_mv = min(tail_margin_mv, least)
-let margin = 1000*(@m.xenc.xlg3.xt1a.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xlg3.xt1a.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = 1000*(@m.xenc.xlg3.xt1.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xlg3.xt1.msky130_fd_pr__nfet_01v8[vdsat])
 let least = 10000
 let n = 4
 while n < 62
@@ -303,7 +303,7 @@ while n < 62
 end
 echo "margin_latch_g = $&least"
 let tail_margin_mv = min(tail_margin_mv, least)
-let margin = 1000*(@m.xenc.xlb0.xt1a.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xlb0.xt1a.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = 1000*(@m.xenc.xlb0.xt1.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xlb0.xt1.msky130_fd_pr__nfet_01v8[vdsat])
 let least = 10000
 let n = 4
 while n < 62
@@ -316,7 +316,7 @@ while n < 62
 end
 echo "margin_latch_b = $&least"
 let tail_margin_mv = min(tail_margin_mv, least)
-let margin = 1000*(@m.xenc.xg0.xshift.xtpa.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xg0.xshift.xtpa.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = 1000*(@m.xenc.xg0.xshift.xtp.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xg0.xshift.xtp.msky130_fd_pr__nfet_01v8[vdsat])
 let least = 10000
 let n = 4
 while n < 62
@@ -326,7 +326,7 @@ while n < 62
 end
 echo "margin_follower = $&least"
 let tail_margin_mv = min(tail_margin_mv, least)
-let margin = 1000*(@m.xenc.xb0.xshift.xtpa.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xb0.xshift.xtpa.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = 1000*(@m.xenc.xb0.xshift.xtp.msky130_fd_pr__nfet_01v8[vds] - @m.xenc.xb0.xshift.xtp.msky130_fd_pr__nfet_01v8[vdsat])
 let least = 10000
 let n = 5
 while n < 62

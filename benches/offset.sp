@@ -51,8 +51,8 @@ xsc2t slice_n2 cksn slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=448 l=0.15 ad=12
 xsc2h slice_n2 cksp slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=448 l=0.15 ad=129.92 as=129.92 pd=896.58 ps=896.58
 xst2 slice_tail2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=504 l=0.3 ad=146.16 as=146.16 pd=1008.58 ps=1008.58
 xed vdd vdd ranks_n 0 sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ 8 rank data pairs
-xect ranks_n ckep ranks_tail 0 sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ 8 clock devices
-xech ranks_n cken ranks_tail 0 sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 ad=74.24 as=74.24 pd=512.58 ps=512.58
+xect ranks_n ckep ranks_tail 0 sky130_fd_pr__nfet_01v8_lvt w=288 l=0.15 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 8 clock devices
+xech ranks_n cken ranks_tail 0 sky130_fd_pr__nfet_01v8_lvt w=288 l=0.15 ad=83.52 as=83.52 pd=576.58 ps=576.58
 xet ranks_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=288 l=0.3 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 24 unit tails
 
 * INPUT STAIRCASE
@@ -85,12 +85,9 @@ xrn3 vdd rank_n 0 sky130_fd_pr__res_high_po w=0.35 l=5.06
 xmd1 rank_n tp rank_track 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmd2 rank_p tn rank_track 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmc1 rank_track vdd rank_tail 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmt1a rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmt1b rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmt2a rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmt2b rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmt3a rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmt3b rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmt1 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt2 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt3 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 .control
 save tp tn level x1.amp_p x1.amp_n vbn

@@ -17,7 +17,7 @@ cw_vcas vcas 0 1.2p $ thirty preamp cascodes and three in the clock buffer
 
 .control
 save v(vbn) v(xbias.rep_tail) v(xbias.y) v(xbias.inject_n) i(vsup)
-save @m.xbias.xrep1a.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmry.msky130_fd_pr__pfet_01v8[id]
+save @m.xbias.xrep1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmry.msky130_fd_pr__pfet_01v8[id]
 save @m.xbias.xtl1.msky130_fd_pr__pfet_01v8[vds] @m.xbias.xtl1.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xbias.xtl1.msky130_fd_pr__pfet_01v8[id] @m.xbias.xtl2.msky130_fd_pr__pfet_01v8[id]
 save @m.xbias.xflm.msky130_fd_pr__pfet_01v8[id]
@@ -36,8 +36,8 @@ echo "settle_ns = $&settle_ns"
 * RELEASE
 meas tran release_time when v(xbias.inject_n)=$&half rise=1 from=20.1n
 meas tran release_vbn find v(vbn) at=release_time
-meas tran release_id find @m.xbias.xrep1a.msky130_fd_pr__nfet_01v8[id] at=release_time
-let replica_id = @m.xbias.xrep1a.msky130_fd_pr__nfet_01v8[id][last]
+meas tran release_id find @m.xbias.xrep1.msky130_fd_pr__nfet_01v8[id] at=release_time
+let replica_id = @m.xbias.xrep1.msky130_fd_pr__nfet_01v8[id][last]
 let vbn_release_mv = 1e3 * release_vbn
 let release_pct = 100 * release_id / replica_id
 echo "vbn_release_mv = $&vbn_release_mv"
@@ -54,12 +54,12 @@ echo "ota_sink_ua = $&ota_sink_ua"
 echo "startup_ua = $&startup_ua"
 
 * HEADROOM AND SWING
-* R_u is taken from Y and the mirror current (four units of two fingers into R_u/8), so the
+* R_u is taken from Y and the mirror current (four units into R_u/8), so the
 * swing follows the corner's resistors.
 let ota_tail_margin_mv = 1e3 * (abs(@m.xbias.xtl1.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xbias.xtl1.msky130_fd_pr__pfet_01v8[vdsat][last]))
 let replica_tail_vds_mv = 1e3 * v(xbias.rep_tail)[last]
 let mirror_id = @m.xbias.xmry.msky130_fd_pr__pfet_01v8[id][last]
-let swing_ref_mv = 1e3 * 16 * v(xbias.y)[last] * replica_id / abs(mirror_id)
+let swing_ref_mv = 1e3 * 8 * v(xbias.y)[last] * replica_id / abs(mirror_id)
 let vbn_mv = 1e3 * vbn_final
 echo "ota_tail_margin_mv = $&ota_tail_margin_mv"
 echo "replica_tail_vds_mv = $&replica_tail_vds_mv"

@@ -58,14 +58,14 @@ save xcore.xslice1.amp_p xcore.xslice1.amp_n xcore.xslice8.l1_p xcore.xslice8.l1
 + xcore.xslice1.tail_a xcore.xslice1.cas_a xcore.xslice8.l1_tail xcore.xslice8.l2_tail xcore.xencoder.xg2.tail
 + xcore.xencoder.xlg2.tail xcore.xencoder.xlb2.tail xcore.xencoder.xg2.blp xcore.xclkbuf.stail
 + xcore.xclkbuf.intail_c xcore.xclkbuf.etail_c xcore.xclkbuf.stail_c xcore.xbias.rep_tail
-+ @m.xcore.xencoder.xg2.xt1a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcore.xencoder.xlg2.xt1a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcore.xencoder.xlb2.xt1a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcore.xencoder.xg2.xshift.xtpa.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcore.xclkbuf.xtss1a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcore.xclkbuf.xtin1a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcore.xclkbuf.xtes1a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcore.xbias.xrep1a.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcore.xencoder.xg2.xt1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcore.xencoder.xlg2.xt1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcore.xencoder.xlb2.xt1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcore.xencoder.xg2.xshift.xtp.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcore.xclkbuf.xtss1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcore.xclkbuf.xtin1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcore.xclkbuf.xtes1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcore.xbias.xrep1.msky130_fd_pr__nfet_01v8[vdsat]
 run
 
 * SWING
@@ -137,14 +137,14 @@ meas tran vds_clocks find v(xcore.xclkbuf.stail_c) at=$&hold_high
 meas tran vds_clockin find v(xcore.xclkbuf.intail_c) at=$&hold_high
 meas tran vds_clocke find v(xcore.xclkbuf.etail_c) at=$&hold_high
 meas tran vds_replica find v(xcore.xbias.rep_tail) at=$&hold_high
-meas tran sat_xor find @m.xcore.xencoder.xg2.xt1a.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
-meas tran sat_rankg find @m.xcore.xencoder.xlg2.xt1a.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_low
-meas tran sat_rankb find @m.xcore.xencoder.xlb2.xt1a.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
-meas tran sat_follower find @m.xcore.xencoder.xg2.xshift.xtpa.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
-meas tran sat_clocks find @m.xcore.xclkbuf.xtss1a.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
-meas tran sat_clockin find @m.xcore.xclkbuf.xtin1a.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
-meas tran sat_clocke find @m.xcore.xclkbuf.xtes1a.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
-meas tran sat_replica find @m.xcore.xbias.xrep1a.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
+meas tran sat_xor find @m.xcore.xencoder.xg2.xt1.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
+meas tran sat_rankg find @m.xcore.xencoder.xlg2.xt1.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_low
+meas tran sat_rankb find @m.xcore.xencoder.xlb2.xt1.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
+meas tran sat_follower find @m.xcore.xencoder.xg2.xshift.xtp.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
+meas tran sat_clocks find @m.xcore.xclkbuf.xtss1.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
+meas tran sat_clockin find @m.xcore.xclkbuf.xtin1.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
+meas tran sat_clocke find @m.xcore.xclkbuf.xtes1.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
+meas tran sat_replica find @m.xcore.xbias.xrep1.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
 * An extracted slice's devices are renumbered, so its tails' VDSAT is taken from rank G's
 * unit tail, which carries the same current at the same gate in the schematic encoder.
 let sat_preamp = sat_rankg

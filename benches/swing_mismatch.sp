@@ -55,8 +55,8 @@ xsc2t slice_n2 cksn slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=448 l=0.15 ad=12
 xsc2h slice_n2 cksp slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=448 l=0.15 ad=129.92 as=129.92 pd=896.58 ps=896.58
 xst2 slice_tail2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=504 l=0.3 ad=146.16 as=146.16 pd=1008.58 ps=1008.58
 xed vdd vdd ranks_n 0 sky130_fd_pr__nfet_01v8_lvt w=224 l=0.15 ad=64.96 as=64.96 pd=448.58 ps=448.58 $ 7 rank data pairs
-xect ranks_n ckep ranks_tail 0 sky130_fd_pr__nfet_01v8_lvt w=224 l=0.15 ad=64.96 as=64.96 pd=448.58 ps=448.58 $ 7 clock devices
-xech ranks_n cken ranks_tail 0 sky130_fd_pr__nfet_01v8_lvt w=224 l=0.15 ad=64.96 as=64.96 pd=448.58 ps=448.58
+xect ranks_n ckep ranks_tail 0 sky130_fd_pr__nfet_01v8_lvt w=252 l=0.15 ad=73.08 as=73.08 pd=504.58 ps=504.58 $ 7 clock devices
+xech ranks_n cken ranks_tail 0 sky130_fd_pr__nfet_01v8_lvt w=252 l=0.15 ad=73.08 as=73.08 pd=504.58 ps=504.58
 xet ranks_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=252 l=0.3 ad=73.08 as=73.08 pd=504.58 ps=504.58 $ 21 unit tails
 
 * INPUT
@@ -99,12 +99,9 @@ cw_rank_n rank_n 0 2f
 xshift rank_p rank_n shift_p shift_n vbn vdd 0 encoder_follower
 xlp vdd shift_p lower_tail 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xln vdd shift_n lower_tail 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xlt1a lower_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlt1b lower_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlt2a lower_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlt2b lower_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlt3a lower_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlt3b lower_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlt1 lower_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xlt2 lower_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xlt3 lower_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 .control
 save xslice.amp_p xslice.amp_n xslice.l1_p xslice.l1_n tp tn gray_p gray_n rank_p rank_n

@@ -247,14 +247,51 @@ Unit tail as drawn
 
 Symptom
    With the extracted slice every slice gate swung 3.5 % less than with its schematic, while
-   the encoder, still a schematic, did not move.
+   the encoder, still a schematic, did not move (swing bench, tt).
 Cause
    The layout draws a unit tail as two 6/0.3 fingers and the extraction writes them as two
    devices. The kit's models give two 6/0.3 devices 3.4 to 5 % less current than one 12/0.3
-   device at the same gate voltage, and the replica was written as 12/0.3.
+   device at the same gate voltage, and the replica is written as 12/0.3.
 Fix
-   Every unit tail in every schematic is written as the two 6/0.3 fingers that the layout
-   draws, so the replica and the drawn tails are the same device.
+   Not yet. Writing every unit tail in the schematics as two 6/0.3 instances was tried and
+   taken back: with it the swing_mismatch bench's preamplifier sigma rose from 7.6 to
+   15.7 mV at tt and one sample reached 347 mV at ss_cold, far beyond what two fingers of
+   the same area should give, and the cause was not found in the time. It also raised CI's
+   CPU time. The slice stays a schematic in frameflash.toml (pending, slice-layout) until
+   the drawn tail and the replica are the same device.
+
+Encoder followers, XOR leakage and rank headroom
+------------------------------------------------
+
+Symptom
+   With nfet_01v8 followers the XOR tails kept 53 mV of VDS - VDSAT at ss, -40 C, 1.62 V
+   with low passives, against 85 mV for a rank tail, and the Gray XOR swung 271.6 mV at
+   ff_hot against about 300 mV for the ranks (swing bench, schematic).
+Cause
+   The followers' VGS differed from the clock followers'. At ff_hot the off upper-quad
+   device leaked about 1.5 uA and the off lower-pair device about 2 uA of a 153 uA tail,
+   each counted twice in the differential output, and the follower passed only about
+   275 mV (static operating point).
+Fix
+   The followers are nfet_01v8_lvt in an isolated p-well at the clock followers' 18 um a
+   unit. The quad is 20/0.2 and the lower pair 48/0.2, since longer devices leak less and
+   wider ones did not help. The rank clock pairs are 36/0.15: every micron there delays the
+   CKE crossing by about 3 ps at ss_hot (48 um gave 46.6 ps against the 30 ps row), and 36
+   um leaves the rank tails 102 mV at the cold crossing. The XOR now swings 282.6 mV at
+   ff_hot against 298.1 mV at tt, and Gray bit 0 settles about 150 ps later at tt.
+
+Encoder bench clock
+-------------------
+
+Symptom
+   The encoder bench drove the ranks from an ideal pulse through 1 kOhm, about 0.95 V
+   high, where the real CKE high was 0.91 V at ss_cold, so the rank tails' headroom read
+   high.
+Fix
+   The bench runs the real clock buffer from its own bias block, with the slices' clock
+   pairs and preamplifier tails lumped on CKS, VBN and VCAS. A short first run finds the
+   corner's CKS falling crossing and the thermometer stimulus is moved onto it. Each tail
+   is read 250 ps before the crossing that closes the rank its gate feeds.
 
 Simulator traps
 ---------------

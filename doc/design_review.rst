@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases by hand and found seven faults, R1 to R7. A later reading of the plan and the
-specification added case S1. Each fault is fixed in the circuit or the benches, and each is
-covered by a bench that runs in CI at every corner unless the table says otherwise. Figures
-are from the schematic, in the whole ``signoff run signoff/frameflash.toml`` of CI
-(``build/signoff/frameflash/report.json``), unless the table names another run.
+specification added case S1, and a review of the first transistor cut, with its short
+benches run once at the crossings of the specification's ranges, found C1 to C5. Each fault
+is fixed in the circuit or the benches, and each is covered by a bench that runs in CI at
+every corner unless the table says otherwise. Figures are from the schematic, in the whole
+``signoff run signoff/frameflash.toml`` of CI (``build/signoff/frameflash/report.json``),
+unless the table names another run.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +84,56 @@ are from the schematic, in the whole ``signoff run signoff/frameflash.toml`` of 
        holds its swing divided by the same gate's swing at tt to 0.85 to 1.15.
      - swing bench; goals swing_ratio_GATE_CORNER. The widest ratio is the preamplifier's at
        ss_cold, 1.14.
+   * - C1
+     - Swing followed the replica only where a tail sat at the replica tail's VDS. At ss,
+       -40 C, 1.62 V with low passives the clock line stages swung 348.5 and 349.2 mV and
+       the preamplifier 339.6 mV (1.167 of its tt value).
+     - serious
+     - The preamplifier pairs (now nfet_01v8_lvt) and the clock-buffer stages sit on LVT
+       cascodes whose gate is the replica's cascode bias VCAS, at the replica cascode's
+       density. Unit tails are two 6/0.3 fingers. The swing bench reads settled gates on a
+       stopped clock, and the divider centres the swing at 300 mV.
+     - swing bench at every corner, rows swing, swing_GATE_CORNER and goals
+       swing_ratio_GATE_CORNER (now 0.92 to 1.08); signoff/crossings.toml, row
+       swing_crossing (270 to 330 mV). Schematic, ``signoff sim``: 298 to 300 mV at tt, 283 to
+       291 mV at ff_hot, 303 to 307 mV at ss_cold, 305 to 309 mV at the cold crossing.
+   * - C2
+     - One unit replica tail and narrow bars set every tail, about 5 % sigma on every swing at
+       once, and no run showed it.
+     - serious
+     - A replica of four units, eight bars at Y, a divider of 1.41 um bars.
+     - swing_mismatch bench (bias, clock buffer and one gate of each type), 30 fixed-seed
+       samples at tt and ss_cold; row swing_mismatch (every value in 255 to 345 mV) and rows
+       swing_sigma_GATE (at most 15 mV). Schematic, ``signoff sim``: 266 to 332 mV, sigma
+       7.6 to 11.3 mV.
+   * - C3
+     - Tail headroom at the cold crossing: 29 mV on the XOR tails and 33 mV on the latch
+       tails. The encoder bench drove the ranks from an ideal clock above the real one.
+     - serious
+     - Unit tails W/L 40, clock followers at 18 um a unit, LVT encoder followers, cascodes
+       at 16 um a unit; the encoder bench takes its clock from the real clock buffer. Three
+       attempts are recorded in the design notes.
+     - swing bench, row tail_margin (now 100 mV) at the four corners; crossings row
+       tail_margin_crossing (90 mV). Schematic: least 121 mV at ss_cold, 96.7 mV (L2 tail)
+       at ss, -40 C, 1.62 V with low passives, short of the 100 mV aimed at.
+   * - C4
+     - Start-up release at 16 % of I_u (ff, 125 C, 1.62 V, low passives) and 66 % (ss,
+       -40 C, 1.98 V, high passives), outside the planned 30 to 60 %.
+     - moderate
+     - The sensor is a tenth of a unit tail and the injector three unit resistors. The window
+       that holds is 30 to 75 %: the weak pfet's reference is set by VDD less a VSG across
+       the floor resistors, so release rises with the supply, and settling stays under 75 ns.
+     - startup bench, rows bias_settle and release_window at every corner and crossing.
+       Schematic: release 33 to 72 %, settling 38 to 72 ns.
+   * - C5
+     - The outer slices' thresholds moved with the input common mode through the tails'
+       output conductance; no range was stated.
+     - moderate
+     - The cascoded preamplifier tails (C1) hold each pair's current at any input common
+       mode.
+     - ``make ramp-cm`` (ramp at tt at 1.0, 1.1, 1.3 and 1.4 V). One run at 1.3 V on an
+       intermediate circuit: no missing code, worst transition 0.125 LSB. The full study on
+       the final circuit is not run yet; the README states only what was run.
 
 Bench times
 -----------

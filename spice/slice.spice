@@ -14,14 +14,10 @@ xb2 amp_n VRN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6
 * mode, so the pair currents and the swing follow the replica.
 xca tail_a VCAS cas_a VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 16 um a unit, as the replica's cascode
 xcb tail_b VCAS cas_b VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xta1a cas_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xta1b cas_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xta2a cas_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xta2b cas_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtb1a cas_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtb1b cas_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtb2a cas_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtb2b cas_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xta1 cas_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xta2 cas_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtb1 cas_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtb2 cas_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * preamp loads, R_u/2 a side
 xra1 VDD amp_p VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
@@ -39,12 +35,9 @@ xc1t l1_track CKP l1_tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as
 xc1h l1_hold CKN l1_tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide to leave the tail 50 mV over VDSAT
 
 * L1 tail, 3 units
-xt11a l1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt11b l1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt12a l1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt12b l1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt13a l1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt13b l1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt11 l1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xt12 l1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xt13 l1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * L1 loads, R_u/3 a side
 xr1p1 VDD l1_p VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
@@ -69,12 +62,9 @@ xc2t l2_track CKN l2_tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as
 xc2h l2_hold CKP l2_tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide to leave the tail 50 mV over VDSAT
 
 * L2 tail, 3 units
-xt21a l2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt21b l2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt22a l2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt22b l2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt23a l2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt23b l2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt21 l2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xt22 l2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xt23 l2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * L2 loads, R_u/3 a side
 xr2p1 VDD TP VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
