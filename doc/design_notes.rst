@@ -181,8 +181,9 @@ low passives (schematic slice):
    or more, the replica 103 mV.
 
 Centring the swing at 300 mV (below) then raised every tail current by 4 %, and the latch
-tails at that crossing now keep 97.6 mV. The crossings configuration holds every tail to
-90 mV. At the four locked corners the least margin is 123 mV (ss_cold).
+tails at that crossing now keep 96.7 mV (CI run of signoff/crossings.toml). The crossings
+configuration holds every tail to 90 mV. At the four locked corners the least margin is
+127.7 mV (ss_cold, same CI).
 
 Clock edges and the encoder line
 --------------------------------

@@ -24,30 +24,30 @@ unless the table names another run.
        starve the latch and XOR tails and swing falls near 235 mV.
      - serious
      - Followers in an isolated p-well with the body on the source; clock followers are
-       nfet_01v8_lvt. Unit tails W/L = 20 (6/0.3). Clock pairs 32 um wide.
+       nfet_01v8_lvt at 18 um a unit. Unit tails W/L = 40 (12/0.3). Clock pairs 32 um
+       wide. Further headroom work is C3.
      - swing bench: every gate type's swing and every tail's VDS - VDSAT; project row
-       tail_margin (at least 50 mV), least 64.9 mV (Gray XOR tail, ss_cold). clocks bench:
-       rows clock_level and clock_level_cold, 0.91 V at ss_cold. The crossing ss, res low,
-       -40 C is not run yet and is on the pending list.
+       tail_margin (now at least 100 mV), least 127.7 mV (ss_cold). clocks bench: rows
+       clock_level and clock_level_cold, 0.945 V at ss_cold. The crossings are C1 and C3.
    * - R2
      - pfet_01v8 does not fit a PMOS-input OTA at 0.3 V or a latch-stack copy under the PMOS
        diode at ss_cold.
      - serious
      - OTA compares at 0.15 V (Y at the midpoint of R_u). No stack copy under the diode; the
-       replica tail sits under a copy of a clock device, so its drain follows the gate tails'.
-       Divider switch at the ground end.
-     - stability bench at every corner, phase margin 62.9 deg at ss_cold. startup bench at
-       ss_cold: OTA tail VSD - VDSAT 145 mV, replica tail VDS 190 mV. swing bench at
-       ss_cold: latch tail VDS 167 mV beside the replica's 190 mV.
+       replica tails sit under a cascode on VCAS, the lower-level clock high, so their drain
+       follows the gate tails'. Divider switch at the ground end.
+     - stability bench at every corner, phase margin 63.8 deg at ss_cold. startup bench at
+       ss_cold: OTA tail VSD - VDSAT 84 mV (44 mV at ss, -40 C, 1.62 V with low passives,
+       see the design notes).
    * - R3
      - The start-up never releases at ff_hot because an inverter on VBN stays high.
      - serious
-     - The sensor is 1/14 of a unit tail against a weak pfet mirrored from the floor
-       reference; the injector is six unit resistors; PD turns the sensor off.
-     - startup bench at every corner: release at 27 % of I_u (ff_hot) to 40 % (ss_cold),
-       injector 56 uA against an OTA sink of 120 uA at ff_hot, start-up current after
-       settling 1.4 uA at ff_hot. The same bench has a one-cycle power-down pulse during
-       wake. The run at ff, 125 C, 1.62 V is not done yet (pending, crossings).
+     - The sensor is a tenth of a unit tail against a weak pfet mirrored from the floor
+       reference; the injector is three unit resistors; PD turns the sensor off.
+     - startup bench at every corner: release 36.8 to 50.7 % of I_u (row release_window),
+       injector 105 uA against an OTA sink of 240 uA at ff_hot (``signoff sim``), start-up
+       current after settling 1.4 uA at ff_hot. The same bench has a one-cycle power-down
+       pulse during wake. The crossings are C4.
    * - R4
      - The bias slews for 66 to 490 ns after release, and READY is a pure count.
      - serious
@@ -62,14 +62,15 @@ unless the table names another run.
        sample with a near-Nyquist input.
      - moderate
      - L1 and L2 of a slice share CKS; ranks G and B take CKE.
-     - sine bench at 500 MS/s with 31 cycles in 64 samples: ENOB 3.96 at tt. clocks bench:
-       project row cke_lag (at most 30 ps), 7.6 ps at ss_hot.
+     - sine bench at 500 MS/s with 31 cycles in 64 samples: ENOB 4.02 at tt. clocks bench:
+       project row cke_lag (at most 30 ps), 8.5 ps at ss_hot.
    * - R6
      - Preamp mismatch at short L and the latch term at 125 C put the offset near 7.9 mV.
      - moderate
-     - Preamp devices 24/0.25 (6 um2), L1 data and cross-coupled devices 15/0.2 (3 um2).
+     - Preamp devices nfet_01v8_lvt 40/0.25 (10 um2), L1 data and cross-coupled devices
+       15/0.2 (3 um2).
      - offset bench with the real bias and clock buffer, 30 samples at every corner, with
-       the preamp gain printed: sigma 5.8 mV and gain 1.9 to 2.2 at ff_hot.
+       the preamp gain printed: sigma 4.1 to 4.8 mV (ff_hot), schematic slice.
    * - R7
      - The CPU time of CI had no margin.
      - moderate
@@ -83,7 +84,8 @@ unless the table names another run.
      - One project row a gate type and corner, and a goal for each gate type and corner that
        holds its swing divided by the same gate's swing at tt to 0.85 to 1.15.
      - swing bench; goals swing_ratio_GATE_CORNER. The widest ratio is the preamplifier's at
-       ss_cold, 1.14.
+       ss_cold, 1.14 in the first cut; the goals are now 0.92 to 1.08, widest 0.949 (Gray XOR,
+       ff_hot).
    * - C1
      - Swing followed the replica only where a tail sat at the replica tail's VDS. At ss,
        -40 C, 1.62 V with low passives the clock line stages swung 348.5 and 349.2 mV and
@@ -138,9 +140,11 @@ unless the table names another run.
 Bench times
 -----------
 
-The whole run of CI on 8 cores took 10.4 minutes of wall time and 75 CPU-minutes, with every
-bench at once. The times below are the wall time of one run of each bench in that run, from
-its deck being written to its log being closed, so they include the wait for a shared core.
+The whole run of CI on 8 cores took 20.0 minutes of wall time and 126 CPU-minutes (first
+cut: 10.4 and 75). That is over the 120 CPU-minutes aimed at, so that a 2-core machine
+finishes well inside CI's limit; a 2-core run would take about 65 minutes. The times below are
+the wall time of one run of each bench, from its deck being written to its log being closed.
+They were taken while a four-ramp study ran beside CI, so they include waits for a shared core.
 
 .. list-table::
    :header-rows: 1
@@ -150,38 +154,41 @@ its deck being written to its log being closed, so they include the wait for a s
      - Time a run
    * - ramp
      - 4 corners
-     - 195 to 256 s
-   * - ramp1g
-     - tt
-     - 145 s
+     - 408 to 445 s
    * - sine
      - tt
-     - 187 s
+     - 375 s
    * - wake
      - 4 corners
-     - 204 to 223 s
+     - 316 to 330 s
+   * - ramp1g
+     - tt
+     - 181 s
    * - offset
      - 30 samples at 4 corners
-     - 11 s (median), 17 s at most
+     - 14 s (median), 39 s at most
    * - clocks
-     - 4 corners
-     - 51 to 79 s
+     - 4 corners, and 5 crossings
+     - 83 to 133 s
    * - pd
      - 4 corners
-     - 55 to 64 s
+     - 81 to 101 s
    * - swing
-     - 4 corners, and 4 more under the planted fault
-     - 38 to 51 s
-   * - startup
-     - 4 corners
-     - 37 to 42 s
+     - 4 corners, 4 more under the planted fault, and 5 crossings
+     - 28 to 97 s
    * - encoder
-     - 4 corners
-     - 22 to 29 s
+     - 4 corners and 5 crossings
+     - 42 to 74 s
+   * - startup
+     - 4 corners and 5 crossings
+     - 32 to 64 s
+   * - swing_mismatch
+     - 30 samples at tt and ss_cold
+     - 3 s (median)
    * - stability
-     - 4 corners
-     - 1 to 3 s
+     - 4 corners and 5 crossings
+     - 1 to 6 s
 
-Every full-converter run is under the 5 minutes of the CPU budget. Offset samples take 11 s in
-the median and up to 17 s under load, against 15 s in the budget. The first whole run, with a 10 ps step limit on the ramp
-and wake benches, took 338 to 365 s a ramp run; the limit is now 17 ps (see the design notes).
+The ramp, sine and wake runs exceed the 5 minutes a full-converter run that the CPU budget
+allows, under the load described. The extracted slice would multiply them by 4 to over 7
+(design notes), which is why it is not yet in the converter's runs.

@@ -11,7 +11,10 @@ unit load (6 kOhm of res_high_po), so each gate swings 300 mV wherever the repli
 slice's preamplifier has two pairs, one comparing VINP with its own tap and one comparing VINN
 with the mirrored tap, so there is no dead zone at the outer taps and the input common mode
 cancels. Lower-level clocks and XOR inputs come from followers in an isolated p-well with the
-body on the source.
+body on the source. The replica's four unit tails sit under an LVT cascode whose gate (VCAS)
+is held at the lower-level clock high, so they see the latch tails' drain voltage, and the
+preamplifier and clock-buffer tails sit under cascodes on the same VCAS. Every tail therefore
+runs at the replica's VDS, and the tails' output conductance does not move the swing.
 
 ```
  VINP/VINN ──┬───────────────────────────────────┐
@@ -27,40 +30,89 @@ body on the source.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), in the whole
-`signoff run signoff/frameflash.toml` of CI, which writes `build/signoff/frameflash/report.json`.
-Mismatch rows use 30 fixed-seed samples. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V,
--40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
+Every figure below comes from the schematic, in the whole `signoff run signoff/frameflash.toml`
+of CI on commit "Unit tails back to one 12/0.3 device in the schematics", which writes
+`build/signoff/frameflash/report.json`. The slice is drawn and passes its own sign-off (see
+Slice layout), but the converter's runs still simulate its schematic, so the rows that the
+specification asks for on extracted slices (ramp, offset, 1 GS/s) are met on the schematic only
+and stay on the pending list. Mismatch rows use 30 fixed-seed samples. Corners are tt (1.80 V,
+27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
 | codes missing from the eighth-LSB ramp, 500 MS/s | 0 | 0, all sixteen codes at every corner | all |
 | transition error, same ramp | at most 0.5 LSB | 0 (below the ramp's 1/16 LSB resolution) | all |
-| ENOB, near-Nyquist sine (31 cycles in 64 samples) | at least 3.4 bit | 3.96 | tt only |
-| active power at 500 MS/s | at most 40 mW | 28.3 | tt only |
-| comparator offset, sigma of 30 samples | at most 10 mV | 5.8 | ff_hot |
-| swing of every gate type | 255 to 345 mV | 257 to 338 | ff_hot, ss_cold |
-| replica loop phase margin | at least 45 deg | 62.9 | ss_cold |
-| bias start-up to 1 % | at most 180 ns | 82.5 | ss_cold |
-| supply current in power-down | at most 50 uA | 1.16 | ff_hot |
+| ENOB, near-Nyquist sine (31 cycles in 64 samples) | at least 3.4 bit | 4.02 | tt only |
+| active power at 500 MS/s | at most 40 mW | 31.2 | tt only |
+| comparator offset, sigma of 30 samples | at most 10 mV | 4.8 | ff_hot |
+| swing of every gate type | 255 to 345 mV | 283 to 307 | ff_hot, ss_cold |
+| replica loop phase margin | at least 45 deg | 63.8 | ss_cold |
+| bias start-up to 1 % | at most 180 ns | 71.1 | ss_cold |
+| supply current in power-down | at most 50 uA | 1.76 | ff_hot |
 | READY after EN, WAKE_COUNT 13 | at most 200 ns | 151.1 | ss_cold |
-| code error after READY | at most 1 LSB | 1 | tt |
+| code error after READY | at most 1 LSB | 1 | ss_cold |
 | codes missing at 1 GS/s (stretch) | 0 | 0 | tt only |
 
-The code errors of 1 LSB after READY are decisions on samples within about 0.1 LSB of a threshold,
-at the peaks of the test sine. The project holds further rows of its own (tail headroom, bias
-settling to 100 ns, clock levels and lag, encoder codes, and each gate's swing against its
-own typical value). The model, the sequencer's bench, reset test and flow, and the slice
-layout are not built yet. `signoff/pending` lists every open row and part with its reason.
+The code errors of 1 LSB after READY are decisions on samples within about 0.1 LSB of a
+threshold, at the peaks of the test sine. The project holds further rows of its own, all met in
+the same run: tail headroom of at least 100 mV (least 127.7 mV, ss_cold), each gate's swing
+within 8 % of its own tt value (widest 0.949, Gray XOR at ff_hot), bias settling within 100 ns
+(80.4 ns on the converter's own VBN net at ss_cold), start-up release at 30 to 75 % of the unit
+current (36.8 to 50.7 %), CKE at most 30 ps behind CKS (8.5 ps), clock levels and encoder codes.
+
+Swing under mismatch is held by the swing_mismatch bench (the real bias and clock buffer with
+one gate of each type): every one of 30 samples at tt and ss_cold lies within 266.2 to 331.5 mV,
+with a sigma of 7.6 to 11.3 mV a gate type (schematic, same CI run).
+
+The crossings of the specification's ranges that the locked corners do not reach run in CI as
+`signoff/crossings.toml` (schematic, short benches): ss at -40 C with low passives at 1.62 V,
+ss at -40 C with high passives at 1.98 V, ff at 125 C and 1.62 V with low passives, and tt with
+high and with low passives. In the same CI run every gate swings 289.6 to 308.6 mV there, every
+tail keeps at least 96.7 mV of VDS - VDSAT (L2 at ss, -40 C, 1.62 V, low passives, short of the
+100 mV aimed at), the bias settles within 59.3 ns, releases at 31.4 to 66.7 %, keeps 61.9 deg of
+phase margin, and the encoder makes no wrong code.
+
+The input common-mode range over which every transition of the eighth-LSB ramp stays within
+0.25 LSB is 1.1 to 1.3 V (`make ramp-cm`, schematic, tt: 0.125 LSB at 1.1 and 1.3 V, 0.5 LSB at
+1.4 V, 1.5 LSB at 1.0 V). The ten-seed ramp under mismatch (`make ramp-mismatch`) has not been
+run yet.
+
+The model, the sequencer's bench, reset test and flow are not built yet. `signoff/pending` lists
+every open row and part with its reason.
 
 ![Ramp at tt](doc/ramp_tt.png)
 
 `doc/ramp_tt.png` is written by `make demo` (python/demo.py) from the ramp run at tt.
 
+## Slice layout
+
+![Slice layout](doc/slice_layout.png)
+
+The comparator slice is drawn by `layout/slice.tcl` in Magic from the kit's device generators
+(`make layout` builds it into `build/layout`, and `make layout-png` draws the picture above). The
+cell is 48.32 um wide and 19.20 um high (927.7 um2), so fifteen slices stack at a 19.2 um pitch,
+inside the 20 um that the converter's wire-load estimates assume. The preamplifier's pairs are
+common-centroid rows with a dummy at each end, L1's data and cross-coupled devices share one
+interdigitated diffusion, the load bars alternate sides, the ten unit tails stand in one row,
+and every device has its own guard ring tied to the one VSS.
+
+`signoff run signoff/slice.toml` checks DRC (the kit's KLayout deck and Magic's full rules), LVS
+by netgen, and the preamplifier's gain on the extracted slice at tt, ss_cold and ff_hot (at
+least 2, least 2.33 at ss_cold, CI run above). The extraction carries 254 fF of wiring
+capacitance, about 30 fF on each preamplifier output. A via left out of the VBN column is
+caught by LVS as a planted fault.
+
+The extracted slice is not yet placed in the converter's runs, for two reasons that the design
+notes give in full. The extraction writes every finger as a device (168 against 46 after
+merging), and a full-converter run with fifteen such slices took 4 to over 7 times as long,
+beyond CI's CPU budget. And the drawn unit tail is two 6/0.3 fingers, which the kit's models give
+3.4 to 5 % less current than the replica's 12/0.3 device, so the drawn slice's gates swing
+3.5 % low against the replica.
+
 ## Getting started
 
-The tools the project needs are ngspice 45 with XSPICE, Verilator 5, Python 3.11 and
-`signoff`, the project's sign-off command, which holds every figure to the specification.
+The tools the project needs are ngspice 45 with XSPICE, Verilator 5, Magic with the kit's
+sky130A set-up, Python 3.11 and `signoff`, the project's sign-off command, which holds every figure to the specification.
 The last line of `signoff run` gives the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -69,8 +121,10 @@ make demo    # the whole converter at tt on a built-in ramp: prints codes, write
 make test    # Python packages, the sequencer library for d_cosim, and the Python tests
 ```
 
-`.ci/run` installs what it uses, builds everything from source, runs `make test`, runs
-`signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`.ci/run` installs what it uses, builds everything from source, runs `make test`, draws the
+slice (`make layout`), runs `signoff run` on every configuration in `signoff/` and prints
+`signoff/pending`. On 8 cores it took 20 minutes of wall time and 126 CPU-minutes, over the
+120 CPU-minutes aimed at (see the design review).
 
 ## Pins
 
@@ -95,7 +149,9 @@ make test    # Python packages, the sequencer library for d_cosim, and the Pytho
 | spice/ | leaf cells ladder, slice, encoder, clkbuf, bias; parents frameflash_core and frameflash |
 | rtl/ | wake_seq and its d_cosim wrapper |
 | benches/ | ngspice decks, one a bench |
-| python/ | codes, DNL, INL and ENOB, and the benches' post scripts |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the slice's Magic script and the script that draws its picture |
+| python/ | codes, DNL, INL and ENOB, the benches' post scripts and the studies' summaries |
+| studies/ | the configuration of the studies outside CI (ramp at other common modes, with mismatch, at the crossings) |
+| signoff/ | the configurations (converter, crossings, slice), the locked limits and the pending list |
 | tests/ | Python tests and planted faults |
 | doc/ | design review, design notes and plots |
