@@ -78,7 +78,7 @@ xflu floor_gate active VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * The weak pfet mirrors the floor reference instead of having its gate on VSS. A gate on
 * VSS needs l=20 for 0.5 uA, and that channel on the sense node delays release past 60 % of I_u.
 xweak sense floor_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/20 of the floor reference
-xsns sense VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ a tenth of a unit tail; releases below 70 % of I_u at 1.98 V
+xsns sense VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ a tenth of a unit tail; releases below 75 % of I_u at 1.98 V
 xspu sense active VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * START-UP INJECTOR
