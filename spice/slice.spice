@@ -3,7 +3,7 @@
 * PREAMPLIFIER
 * Pair A sets VINP against VRP and pair B sets VINN against VRN. Their drains cross, so
 * amp_p - amp_n follows (VINP - VINN) - (VRP - VRN) and the input common mode cancels.
-xa1 amp_n VINP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ LVT leaves the cascode 0.1 V at the lowest tap at ss_cold
+xa1 amp_n VINP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ LVT leaves the cascode room under the lowest tap at ss_cold
 xa2 amp_p VRP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ W*L 10 um2 for matching
 xb1 amp_p VINN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xb2 amp_n VRN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58

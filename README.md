@@ -33,9 +33,10 @@ runs at the replica's VDS, and the tails' output conductance does not move the s
 Every figure below comes from the schematic, in the whole `signoff run signoff/frameflash.toml`
 of CI on commit "Unit tails back to one 12/0.3 device in the schematics", which writes
 `build/signoff/frameflash/report.json`. The slice is drawn and passes its own sign-off (see
-Slice layout), but the converter's runs still simulate its schematic, so the rows that the
-specification asks for on extracted slices (ramp, offset, 1 GS/s) are met on the schematic only
-and stay on the pending list. Mismatch rows use 30 fixed-seed samples. Corners are tt (1.80 V,
+Slice layout), but the converter's runs still simulate its schematic, which no longer carries
+its own inner wire loads (the layout shows 25 to 30 fF on each preamplifier and L1 output). The
+rows that the specification asks for on extracted slices (ramp, offset, 1 GS/s) are therefore
+met on the schematic only and stay on the pending list. Mismatch rows use 30 fixed-seed samples. Corners are tt (1.80 V,
 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
 
 | Row | Limit | Result | Worst corner |
