@@ -28,24 +28,31 @@ $(COSIM): rtl/wake_seq.sv rtl/wake_seq_cosim.sv
 
 # MAIN JOB
 # The whole converter at typical on the ramp bench: codes printed, plot in build/demo.png.
-demo: deps cosim layout
+demo: deps cosim pex
 	signoff sim $(CONFIG) ramp --corner tt
 	$(PYTHON) -m python.demo $(DEMO) build/demo.png
 
 test: deps cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps cosim layout
+signoff: deps cosim pex
 	signoff run $(CONFIG)
 
 # SLICE LAYOUT
 # Magic draws the comparator slice into build/layout; the picture is taken from its GDS.
-.PHONY: layout layout-png
+.PHONY: layout layout-png pex
 
 layout:
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl < /dev/null > build/layout.log 2>&1
 	grep -q '^slice: ' build/layout.log || { cat build/layout.log; exit 1; }
+
+# The netlist that the converter's runs simulate: Magic's extraction of the slice, through
+# signoff's extraction (which also matches it to the schematic), with each device's fingers
+# written as one kit instance by python/pex_merge.py.
+pex: layout
+	signoff extract signoff/slice.toml slice > build/pex.log 2>&1 || { cat build/pex.log; exit 1; }
+	$(PYTHON) -m python.pex_merge build/extracted/slice.spice build/layout/slice_pex.spice
 
 layout-png: layout
 	$(or $(PYTHON_EXE),python3) layout/slice_png.py build/layout/slice.gds doc/slice_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
@@ -59,17 +66,17 @@ STUDY := studies/ramp.toml
 
 .PHONY: ramp-cm ramp-mismatch crossings
 
-ramp-cm: deps layout
+ramp-cm: deps pex
 	rm -f build/ramp_cm.txt
 	signoff sim $(STUDY) ramp_cm $(if $(COMMON_MODES),--at common_mode=$(COMMON_MODES)) --out build/ramp_cm > build/ramp_cm.log || { cat build/ramp_cm.log; exit 1; }
 	$(PYTHON) -m python.summary build/ramp_cm ramp_cm_codes ramp_cm_transitions --title "Ramp at input common modes, tt" --write build/ramp_cm.txt
 
-ramp-mismatch: deps layout
+ramp-mismatch: deps pex
 	rm -f build/ramp_mismatch.txt
 	signoff sim $(STUDY) ramp_seeds --out build/ramp_mismatch > build/ramp_mismatch.log || { cat build/ramp_mismatch.log; exit 1; }
 	$(PYTHON) -m python.summary build/ramp_mismatch ramp_seed_codes ramp_seed_transitions --points 10 --title "Ramp with mismatch, tt" --write build/ramp_mismatch.txt
 
-crossings: deps layout
+crossings: deps pex
 	rm -f build/crossings.txt build/crossings_ramp.txt
 	signoff sim signoff/crossings.toml swing startup stability clocks encoder --out build/crossings > build/crossings.log || { cat build/crossings.log; exit 1; }
 	signoff sim $(STUDY) ramp_crossings --out build/crossings_ramp > build/crossings_ramp.log || { cat build/crossings_ramp.log; exit 1; }

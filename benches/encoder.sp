@@ -23,8 +23,8 @@ vclkn clknsrc 0 pulse({vdd-0.15} {vdd-0.45} {lead} {edge} {edge} {period/2-edge}
 rclkp clkpsrc clkp 50
 rclkn clknsrc clkn 50
 xclkbuf clkp clkn vbn vcas cksp cksn ckep cken vdd 0 clkbuf
-cw_cksp cksp 0 60f $ slice column line
-cw_cksn cksn 0 60f
+cw_cksp cksp 0 61f $ slice column line
+cw_cksn cksn 0 61f
 cw_ckep ckep 0 25f $ line to the encoder ranks
 cw_cken cken 0 25f
 
@@ -33,18 +33,18 @@ cw_cken cken 0 25f
 * device of the summed width a position, on the summed tails, with its drains on a copy of
 * the data pair's source.
 xsd1 vdd vdd slice_n1 0 sky130_fd_pr__nfet_01v8_lvt w=450 l=0.2 ad=130.5 as=130.5 pd=900.58 ps=900.58 $ 15 L1 data pairs
-xsc1t slice_n1 cksp slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 ad=139.2 as=139.2 pd=960.58 ps=960.58 $ 15 clock devices
-xsc1h slice_n1 cksn slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 ad=139.2 as=139.2 pd=960.58 ps=960.58
-xst1 slice_tail1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=540 l=0.3 ad=156.6 as=156.6 pd=1080.58 ps=1080.58 $ 45 unit tails
+xsc1t slice_n1 cksp slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=90 mult=90 ad=1.9343 as=1.9343 pd=13.92 ps=13.92 $ 15 clock devices
+xsc1h slice_n1 cksn slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=90 mult=90 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
+xst1 slice_tail1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=90 mult=90 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 45 unit tails
 xsd2 vdd vdd slice_n2 0 sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 15 L2 data pairs
-xsc2t slice_n2 cksn slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 ad=139.2 as=139.2 pd=960.58 ps=960.58
-xsc2h slice_n2 cksp slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 ad=139.2 as=139.2 pd=960.58 ps=960.58
-xst2 slice_tail2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=540 l=0.3 ad=156.6 as=156.6 pd=1080.58 ps=1080.58
+xsc2t slice_n2 cksn slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=90 mult=90 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
+xsc2h slice_n2 cksp slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=90 mult=90 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
+xst2 slice_tail2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=90 mult=90 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * PREAMP TAILS OF THE SLICES
 * Thirty cascoded preamp tails, lumped, so that VBN and VCAS carry their real gate load.
 xpc vdd vcas preamp_tail 0 sky130_fd_pr__nfet_01v8_lvt w=640.2 l=0.15 ad=185.66 as=185.66 pd=1280.98 ps=1280.98
-xpt preamp_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=720 l=0.3 ad=208.8 as=208.8 pd=1440.58 ps=1440.58 $ 60 unit tails
+xpt preamp_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=120 mult=120 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 unit tails
 
 * THERMOMETER CODE
 * Bit k of code i starts to move at the CKS falling crossing near 2i ns, when the slices'

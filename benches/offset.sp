@@ -33,8 +33,8 @@ vclkn clknsrc 0 pulse({vdd-0.15} {vdd-0.45} 0 {edge} {edge} {period/2-edge} {per
 rclkp clkpsrc clkp 50
 rclkn clknsrc clkn 50
 xclkbuf clkp clkn vbn vcas cksp cksn ckep cken vdd 0 clkbuf
-cw_cksp cksp 0 60f $ slice column line
-cw_cksn cksn 0 60f
+cw_cksp cksp 0 61f $ slice column line
+cw_cksn cksn 0 61f
 cw_ckep ckep 0 25f $ line to the encoder ranks
 cw_cken cken 0 25f
 
@@ -43,17 +43,17 @@ cw_cken cken 0 25f
 * only. Each group is lumped into one device of the summed width a position, on the summed
 * tails, with its drains on a copy of the data pair's source.
 xsd1 vdd vdd slice_n1 0 sky130_fd_pr__nfet_01v8_lvt w=420 l=0.2 ad=121.8 as=121.8 pd=840.58 ps=840.58 $ 14 L1 data pairs
-xsc1t slice_n1 cksp slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=448 l=0.15 ad=129.92 as=129.92 pd=896.58 ps=896.58 $ 14 clock devices
-xsc1h slice_n1 cksn slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=448 l=0.15 ad=129.92 as=129.92 pd=896.58 ps=896.58
-xst1 slice_tail1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=504 l=0.3 ad=146.16 as=146.16 pd=1008.58 ps=1008.58 $ 42 unit tails
+xsc1t slice_n1 cksp slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=84 mult=84 ad=1.9343 as=1.9343 pd=13.92 ps=13.92 $ 14 clock devices
+xsc1h slice_n1 cksn slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=84 mult=84 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
+xst1 slice_tail1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=84 mult=84 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 42 unit tails
 xsd2 vdd vdd slice_n2 0 sky130_fd_pr__nfet_01v8_lvt w=224 l=0.15 ad=64.96 as=64.96 pd=448.58 ps=448.58 $ 14 L2 data pairs
-xsc2t slice_n2 cksn slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=448 l=0.15 ad=129.92 as=129.92 pd=896.58 ps=896.58
-xsc2h slice_n2 cksp slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=448 l=0.15 ad=129.92 as=129.92 pd=896.58 ps=896.58
-xst2 slice_tail2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=504 l=0.3 ad=146.16 as=146.16 pd=1008.58 ps=1008.58
+xsc2t slice_n2 cksn slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=84 mult=84 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
+xsc2h slice_n2 cksp slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=84 mult=84 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
+xst2 slice_tail2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=84 mult=84 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xed vdd vdd ranks_n 0 sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ 8 rank data pairs
 xect ranks_n ckep ranks_tail 0 sky130_fd_pr__nfet_01v8_lvt w=288 l=0.15 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 8 clock devices
 xech ranks_n cken ranks_tail 0 sky130_fd_pr__nfet_01v8_lvt w=288 l=0.15 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xet ranks_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=288 l=0.3 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 24 unit tails
+xet ranks_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=48 mult=48 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24 unit tails
 
 * INPUT STAIRCASE
 * A ramp less a sawtooth of the same slope gives flat steps of vstep with 50 ps edges.
@@ -85,9 +85,9 @@ xrn3 vdd rank_n 0 sky130_fd_pr__res_high_po w=0.35 l=5.06
 xmd1 rank_n tp rank_track 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmd2 rank_p tn rank_track 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmc1 rank_track vdd rank_tail 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmt1 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmt2 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmt3 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt1 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmt2 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmt3 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .control
 save tp tn level x1.amp_p x1.amp_n vbn

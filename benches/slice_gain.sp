@@ -16,13 +16,13 @@ rtap tap_src t8 240
 * the supply. VCAS comes from a copy of the bias block's LVT follower.
 xrb1 vdd vbn 0 sky130_fd_pr__res_high_po w=0.35 l=5.06
 xrb2 vdd vbn 0 sky130_fd_pr__res_high_po w=0.35 l=5.06
-xd1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xd2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xd3 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xd4 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xd5 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xd6 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xd7 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xd1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd3 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd4 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd5 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd6 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd7 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cw_vbn vbn 0 150f $ bias distribution, as in the core
 xlvl vdd vdd vcas vcas sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xrl1 vcas level1 0 sky130_fd_pr__res_high_po w=0.35 l=5.06
@@ -38,8 +38,8 @@ vcksp cksp_src 0 {vdd-0.60}
 vcksn cksn_src 0 {vdd-0.88}
 rcksp cksp_src cksp 200
 rcksn cksn_src cksn 200
-cw_cksp cksp 0 60f $ slice column line
-cw_cksn cksn 0 60f
+cw_cksp cksp 0 61f $ slice column line
+cw_cksn cksn 0 61f
 
 * INPUT
 vinp_src inp_src 0 dc 1.2 ac 0.5
@@ -63,9 +63,9 @@ xrn3 vdd rank_n 0 sky130_fd_pr__res_high_po w=0.35 l=5.06
 xmd1 rank_n tp rank_track 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmd2 rank_p tn rank_track 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmc1 rank_track vdd rank_tail 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmt1 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmt2 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmt3 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt1 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmt2 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmt3 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .control
 op

@@ -37,8 +37,8 @@ vstepn clknstep 0 pwl(0 0 {stop_clock} 0 {stop_clock + 50p} -0.3)
 rclkp clkpsrc clkp 50
 rclkn clknsrc clkn 50
 xclkbuf clkp clkn vbn vcas cksp cksn ckep cken vdd 0 clkbuf
-cw_cksp cksp 0 60f $ slice column line
-cw_cksn cksn 0 60f
+cw_cksp cksp 0 61f $ slice column line
+cw_cksn cksn 0 61f
 cw_ckep ckep 0 25f $ line to the encoder ranks
 cw_cken cken 0 25f
 
@@ -47,17 +47,17 @@ cw_cken cken 0 25f
 * summed width a position, on the summed tails, with its drains on a copy of the data pair's
 * source.
 xsd1 vdd vdd slice_n1 0 sky130_fd_pr__nfet_01v8_lvt w=420 l=0.2 ad=121.8 as=121.8 pd=840.58 ps=840.58 $ 14 L1 data pairs
-xsc1t slice_n1 cksp slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=448 l=0.15 ad=129.92 as=129.92 pd=896.58 ps=896.58 $ 14 clock devices
-xsc1h slice_n1 cksn slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=448 l=0.15 ad=129.92 as=129.92 pd=896.58 ps=896.58
-xst1 slice_tail1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=504 l=0.3 ad=146.16 as=146.16 pd=1008.58 ps=1008.58 $ 42 unit tails
+xsc1t slice_n1 cksp slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=84 mult=84 ad=1.9343 as=1.9343 pd=13.92 ps=13.92 $ 14 clock devices
+xsc1h slice_n1 cksn slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=84 mult=84 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
+xst1 slice_tail1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=84 mult=84 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 42 unit tails
 xsd2 vdd vdd slice_n2 0 sky130_fd_pr__nfet_01v8_lvt w=224 l=0.15 ad=64.96 as=64.96 pd=448.58 ps=448.58 $ 14 L2 data pairs
-xsc2t slice_n2 cksn slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=448 l=0.15 ad=129.92 as=129.92 pd=896.58 ps=896.58
-xsc2h slice_n2 cksp slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=448 l=0.15 ad=129.92 as=129.92 pd=896.58 ps=896.58
-xst2 slice_tail2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=504 l=0.3 ad=146.16 as=146.16 pd=1008.58 ps=1008.58
+xsc2t slice_n2 cksn slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=84 mult=84 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
+xsc2h slice_n2 cksp slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=84 mult=84 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
+xst2 slice_tail2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=84 mult=84 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xed vdd vdd ranks_n 0 sky130_fd_pr__nfet_01v8_lvt w=224 l=0.15 ad=64.96 as=64.96 pd=448.58 ps=448.58 $ 7 rank data pairs
 xect ranks_n ckep ranks_tail 0 sky130_fd_pr__nfet_01v8_lvt w=252 l=0.15 ad=73.08 as=73.08 pd=504.58 ps=504.58 $ 7 clock devices
 xech ranks_n cken ranks_tail 0 sky130_fd_pr__nfet_01v8_lvt w=252 l=0.15 ad=73.08 as=73.08 pd=504.58 ps=504.58
-xet ranks_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=252 l=0.3 ad=73.08 as=73.08 pd=504.58 ps=504.58 $ 21 unit tails
+xet ranks_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=42 mult=42 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 21 unit tails
 
 * INPUT
 * The input sits in code 11, 0.66 V above slice 1's threshold, so its preamplifier and
@@ -66,8 +66,8 @@ vinpsrc inpsrc 0 {1.2 + 0.109375}
 vinnsrc innsrc 0 {1.2 - 0.109375}
 rinp inpsrc vinp 50
 rinn innsrc vinn 50
-cw_vinp vinp 0 60f $ input line, as in the core
-cw_vinn vinn 0 60f
+cw_vinp vinp 0 61f $ input line, as in the core
+cw_vinn vinn 0 61f
 
 * SLICE 1
 * Slice 1 stands in for slice 4, which drives the direct input of Gray bit 2's XOR. Both
@@ -99,9 +99,9 @@ cw_rank_n rank_n 0 2f
 xshift rank_p rank_n shift_p shift_n vbn vdd 0 encoder_follower
 xlp vdd shift_p lower_tail 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xln vdd shift_n lower_tail 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xlt1 lower_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xlt2 lower_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xlt3 lower_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xlt1 lower_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlt2 lower_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlt3 lower_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .control
 save xslice.amp_p xslice.amp_n xslice.l1_p xslice.l1_n tp tn gray_p gray_n rank_p rank_n

@@ -251,15 +251,42 @@ Symptom
    the encoder, still a schematic, did not move (swing bench, tt).
 Cause
    The layout draws a unit tail as two 6/0.3 fingers and the extraction writes them as two
-   devices. The kit's models give two 6/0.3 devices 3.4 to 5 % less current than one 12/0.3
-   device at the same gate voltage, and the replica is written as 12/0.3.
+   devices. The kit's models are binned by finger width (5 to 7 um and 7 to 100 um are
+   different bins), and give two 6/0.3 devices 3.4 to 5 % less current than one 12/0.3
+   device at the same gate voltage in the circuit (15 % at 0.75 V in a lone device), and
+   the replica was written as 12/0.3.
 Fix
-   Not yet. Writing every unit tail in the schematics as two 6/0.3 instances was tried and
-   taken back: with it the swing_mismatch bench's preamplifier sigma rose from 7.6 to
-   15.7 mV at tt and one sample reached 347 mV at ss_cold, far beyond what two fingers of
-   the same area should give, and the cause was not found in the time. It also raised CI's
-   CPU time. The slice stays a schematic in frameflash.toml (pending, slice-layout) until
-   the drawn tail and the replica are the same device.
+   Every unit tail in every block, the replica's among them, is now written as the drawn
+   device: 6/0.3 with ``m=2 mult=2``. ``m`` repeats the finger; ``mult`` is the kit's own
+   parameter that scales mismatch by the area of all fingers (without it, two fingers of one
+   instance share one draw at one finger's sigma: 2.9 % against 2.1 % for two instances, 200
+   samples of a lone device at tt). The slice's other devices are written the same way, at
+   their drawn finger widths. Swing at tt with the extracted slice is now 298 to 300 mV for
+   every gate, as for the schematic encoder.
+
+   An earlier try wrote each unit as two separate 6/0.3 instances; the swing_mismatch bench
+   then gave a preamplifier sigma of 15.7 mV at tt. Two instances and ``m=2 mult=2`` have
+   the same sigma in the 200-sample test above, and with the present form the bench gives
+   8.2 to 10.4 mV at tt, so that earlier figure was not a property of the two-finger tail;
+   its cause was not found.
+
+Extracted slice too slow for the converter's runs
+-------------------------------------------------
+
+Symptom
+   With signoff's flat extraction in all fifteen positions the swing bench at tt took 123 s
+   against 28 s for the schematic slice (both with the KLU solver), and in an earlier run
+   with the default solver a sine at tt was still going after 20 minutes.
+Cause
+   Magic writes every finger as a device: 168 devices for the slice's 46, about 2,500 in the
+   converter, each a BSIM4 instance.
+Fix
+   ``make pex`` takes signoff's extraction and writes each group of fingers that share all
+   four nets, width and length as one kit instance with ``m`` and ``mult`` set to the count
+   (python/pex_merge.py); every extracted capacitor and resistor is kept. The slice becomes
+   42 instances. The converter's configurations name that netlist as the slice's extracted
+   netlist, which signoff matches to the schematic. With ngspice's KLU solver as well the
+   swing bench takes 35 s at tt.
 
 Encoder followers, XOR leakage and rank headroom
 ------------------------------------------------

@@ -3,7 +3,7 @@
 set pair_w 40;    set pair_l 0.25;  set pair_nf 12   ;# each of xa1 xa2 xb1 xb2
 set casc_w 32;    set casc_l 0.15;  set casc_nf 6
 set tail_w 12;    set tail_l 0.3;   set tail_nf 2    ;# each unit tail
-set clk_w 32;     set clk_l 0.15;   set clk_nf 6
+set clk_w 40;     set clk_l 0.15;   set clk_nf 6
 set l1_w 15;      set l1_l 0.2;     set l1_nf 6      ;# data and cross-coupled devices of L1
 set l2d_w 6;      set l2d_l 0.15;   set l2d_nf 4
 set l2x_w 10;     set l2x_l 0.15;   set l2x_nf 4

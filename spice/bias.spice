@@ -23,10 +23,10 @@ xdsw div_bottom active VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8
 * within 10 mV of the latch tails', and every cascoded tail in the converter takes the same
 * gate at the same density, so output conductance does not move the swing with the supply
 * or the corner.
-xrep1 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four units halve the replica's mismatch
-xrep2 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrep3 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrep4 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrep1 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ four units halve the replica's mismatch
+xrep2 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrep3 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrep4 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcas vbp VCAS rep_tail VSS sky130_fd_pr__nfet_01v8_lvt w=64.02 l=0.15 ad=18.57 as=18.57 pd=129.2 ps=129.2 $ 16 um a unit
 xlvl VDD VDD VCAS VCAS sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ isolated well, clock follower density
 * The follower's load is resistive, not a VBN tail, because a tail on VBN would pull the

@@ -1,8 +1,8 @@
 .subckt encoder_follower INP INN OUTP OUTN VBN VDD VSS
 xmp VDD INP OUTP OUTP sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ isolated well, clock follower density, so the high is the lower-level clock high
 xmn VDD INN OUTN OUTN sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xtp OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit tail
-xtn OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtp OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit tail
+xtn OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends encoder_follower
 
 .subckt encoder_xor AP AN BP BN YP YN VBN VDD VSS
@@ -32,9 +32,9 @@ xmb1 LEFT BLP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 ad=13.92 as=13.92 
 xmb2 RIGHT BLN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * TAIL
-xt1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xt2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xt3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xt1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends encoder_xor
 
 .subckt encoder_latch DP DN CKT CKH QP QN VBN VDD VSS
@@ -62,9 +62,9 @@ xmc1 TRACK CKT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=10.44 as=10.4
 xmc2 HOLD CKH TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * TAIL
-xt1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xt2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xt3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xt1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends encoder_latch
 
 .subckt encoder TP1 TN1 TP2 TN2 TP3 TN3 TP4 TN4 TP5 TN5 TP6 TN6 TP7 TN7 TP8 TN8 TP9 TN9 TP10 TN10 TP11 TN11 TP12 TN12 TP13 TN13 TP14 TN14 TP15 TN15 CKP CKN VBN DP3 DN3 DP2 DN2 DP1 DN1 DP0 DN0 VDD VSS

@@ -29,12 +29,12 @@ xslice15 VINP VINN T15 T1 CKSP CKSN VBN VCAS TP15 TN15 VDD VSS slice
 xencoder TP1 TN1 TP2 TN2 TP3 TN3 TP4 TN4 TP5 TN5 TP6 TN6 TP7 TN7 TP8 TN8 TP9 TN9 TP10 TN10 TP11 TN11 TP12 TN12 TP13 TN13 TP14 TN14 TP15 TN15 CKEP CKEN VBN DP3 DN3 DP2 DN2 DP1 DN1 DP0 DN0 VDD VSS encoder
 
 * WIRE LOADS
-* Slices sit on a 20 um pitch, so the input and clock lines run about 300 um along the
-* column, and each slice takes a 20 um spur. About 0.1 fF/um throughout.
-cw_vinp VINP VSS 60f $ 300 um line, 15 spurs, pad route
-cw_vinn VINN VSS 60f $ 300 um line, 15 spurs, pad route
-cw_cksp CKSP VSS 60f $ 300 um line, 15 spurs, 200 um from the buffer
-cw_cksn CKSN VSS 60f $ 300 um line, 15 spurs, 200 um from the buffer
+* Slices sit on the drawn slice's 20.2 um pitch, so the input and clock lines run about 303 um
+* along the column, and each slice takes a 20 um spur. About 0.1 fF/um throughout.
+cw_vinp VINP VSS 61f $ 303 um line, 15 spurs, pad route
+cw_vinn VINN VSS 61f $ 303 um line, 15 spurs, pad route
+cw_cksp CKSP VSS 61f $ 303 um line, 15 spurs, 200 um from the buffer
+cw_cksn CKSN VSS 61f $ 303 um line, 15 spurs, 200 um from the buffer
 cw_ckep CKEP VSS 25f $ 250 um to the encoder ranks
 cw_cken CKEN VSS 25f $ 250 um to the encoder ranks
 cw_vbn VBN VSS 150f $ 1.5 mm of bias distribution over every block
