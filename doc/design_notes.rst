@@ -181,9 +181,18 @@ low passives (schematic slice):
    or more, the replica 103 mV.
 
 Centring the swing at 300 mV (below) then raised every tail current by 4 %, and the latch
-tails at that crossing now keep 96.7 mV (CI run of signoff/crossings.toml). The crossings
-configuration holds every tail to 90 mV. At the four locked corners the least margin is
-127.7 mV (ss_cold, same CI).
+tails at that crossing kept 96.7 mV. Writing the unit tail as its two drawn 6/0.3 fingers
+(below) raised its VDSAT there from about 80 to 85.7 mV and the latch tails fell to 90.3 mV
+(extracted slice).
+
+4. The slice's clock pairs 40 um wide (six 6.67 um fingers) in place of 32 um: at that
+   crossing the L1 and L2 tails keep 101.9 and 101.2 mV with the schematic slice and
+   100.1 mV with the extracted one (``signoff sim signoff/crossings.toml swing``). The
+   lower tier of the drawn slice grew by 0.98 um, to a 20.18 um high cell.
+
+The target is now met at every crossing, by 0.1 mV at the cold one, so the crossings
+configuration still holds every tail to 90 mV and does not claim the 100 mV. At the four
+locked corners the project's row holds 100 mV (least 128.8 mV, ss_cold).
 
 Clock edges and the encoder line
 --------------------------------
@@ -320,6 +329,25 @@ Fix
    pairs and preamplifier tails lumped on CKS, VBN and VCAS. A short first run finds the
    corner's CKS falling crossing and the thermometer stimulus is moved onto it. Each tail
    is read 250 ps before the crossing that closes the rank its gate feeds.
+
+Last bit at 1 GS/s after the wider clock pairs
+----------------------------------------------
+
+Symptom
+   With the 40 um clock pairs and the extracted slice the ramp at 1 GS/s (tt) stopped with
+   an undecided bit: bit 0 read 33.6 mV, 100 ps before the clock fell (CI run of the
+   commit that widened the pairs). With 32 um pairs it read every code.
+Cause
+   The thirty clock pairs on each CKS line now load it with about 25 % more gate, and the
+   drawn slice adds its own clock wiring, so CKS crosses later: CKE led CKS by 19.7 ps at tt
+   against about 8 ps before. The binary XOR tree, the longest path, had that much less
+   of its half period at 1 GS/s.
+Fix
+   The CKS followers are 30 units (540 um) in place of 24, so each line has 25 % more
+   current for 25 % more load, at the same density and level. Bit 0 now reads at least
+   157 mV at the same instant and every code is present at 1 GS/s (``signoff sim`` ramp1g,
+   tt). The CKE lead grew to 23.2 ps at tt, because the wider followers load the slice line
+   stage; the lead shortens no hold path, and the row that bounds CKE's lag holds.
 
 Simulator traps
 ---------------

@@ -66,9 +66,9 @@ xrsn12 VDD sn VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 * SLICE LINE FOLLOWERS
 * The followers sit in an isolated p-well with the body on the source, so the shift is VT0
 * plus overdrive only. LVT devices at 18 um a unit keep the lower-level high near 0.94 V at ss_cold.
-xfsp VDD sp CKSP CKSP sky130_fd_pr__nfet_01v8_lvt w=432 l=0.15 ad=125.28 as=125.28 pd=864.58 ps=864.58 $ 24 units at 18 um each
-xfsn VDD sn CKSN CKSN sky130_fd_pr__nfet_01v8_lvt w=432 l=0.15 ad=125.28 as=125.28 pd=864.58 ps=864.58
-xtfsp1 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.2 mA slews the 1.5 pF of thirty clock pairs
+xfsp VDD sp CKSP CKSP sky130_fd_pr__nfet_01v8_lvt w=540 l=0.15 ad=156.6 as=156.6 pd=1080.58 ps=1080.58 $ 30 units at 18 um each
+xfsn VDD sn CKSN CKSN sky130_fd_pr__nfet_01v8_lvt w=540 l=0.15 ad=156.6 as=156.6 pd=1080.58 ps=1080.58
+xtfsp1 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 mA slews the 1.9 pF of thirty 40 um clock pairs and their wiring
 xtfsp2 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtfsp3 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtfsp4 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -92,6 +92,12 @@ xtfsp21 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as
 xtfsp22 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtfsp23 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtfsp24 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtfsp25 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtfsp26 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtfsp27 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtfsp28 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtfsp29 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtfsp30 CKSP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtfsn1 CKSN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtfsn2 CKSN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtfsn3 CKSN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -116,6 +122,12 @@ xtfsn21 CKSN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as
 xtfsn22 CKSN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtfsn23 CKSN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtfsn24 CKSN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtfsn25 CKSN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtfsn26 CKSN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtfsn27 CKSN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtfsn28 CKSN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtfsn29 CKSN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtfsn30 CKSN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ENCODER LINE STAGE
 * Four units on R_u/4 keep CKE from lagging CKS behind the wider followers.
