@@ -91,9 +91,10 @@ xmt3 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1
 
 .control
 save tp tn level x1.amp_p x1.amp_n vbn
-* A 20 ps step limit lands next to a clock breakpoint and aborts (timestep too small), so
-* the limit is kept off the period grid.
-tran 5p $&stop 0 17p
+* The error control sets the step and 60 ps caps it, off the period grid: a 20 ps cap landed
+* next to a clock breakpoint and aborted (timestep too small). A 17 ps cap gave the same 30
+* offsets at tt in twice the time.
+tran 5p $&stop 0 60p
 
 linearize tp tn x1.amp_p x1.amp_n vbn
 let decision = v(tp) - v(tn)

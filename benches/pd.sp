@@ -37,7 +37,7 @@ cl1n dn1 0 20f
 cl0p dp0 0 20f
 cl0n dn0 0 20f
 
-.tran 20p 100n
+.tran 20p 100n 0 200p
 
 .control
 save i(vdd) i(vref) xcore.vbn

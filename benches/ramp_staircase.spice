@@ -46,7 +46,9 @@ cl1n dn1 0 20f
 cl0p dp0 0 20f
 cl0n dn0 0 20f
 
-.tran 17p {stop}
+* The error control sets the step and 60 ps caps it, off the period grid; a 17 ps cap gave
+* the same codes at tt in about twice the time.
+.tran 17p {stop} 0 60p
 
 .control
 save clkp clkn vinp vinn dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0

@@ -46,7 +46,9 @@ cl1n dn1 0 20f
 cl0p dp0 0 20f
 cl0n dn0 0 20f
 
-.tran 10p {stop}
+* The error control sets the step and 60 ps caps it, off the period grid; a 10 ps cap gave
+* the same codes at tt in five times the time.
+.tran 10p {stop} 0 60p
 
 .control
 save clkp clkn vinp vinn dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 i(vdd) i(vreft) i(vrefb) i(vref)

@@ -106,7 +106,7 @@ xlt3 lower_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=
 .control
 save xslice.amp_p xslice.amp_n xslice.l1_p xslice.l1_n tp tn gray_p gray_n rank_p rank_n
 + xclkbuf.prep xclkbuf.pren xclkbuf.sp xclkbuf.sn xclkbuf.ep xclkbuf.en vbn
-tran 10p $&stop 0 17p
+tran 10p $&stop 0 60p
 
 * SWING
 * The preamp's two pairs add on one load, so its differential output is twice a pair's swing.

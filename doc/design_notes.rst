@@ -355,8 +355,13 @@ Simulator traps
 - Parameters used inside ``.control`` must be passed with ``.csparam``.
 - ngspice's vector minimum is ``vecmin``; ``min`` takes two arguments.
 - A transient step limit of 20 ps lands next to a clock breakpoint and aborts the offset and
-  ramp benches with "timestep too small". The limit is 17 ps, off the period grid. On the
-  ramp at tt this took a run from 330 s (10 ps limit) to 220 s, with the same codes.
+  ramp benches with "timestep too small". The limit was then 17 ps, off the period grid. On
+  the ramp at tt this took a run from 330 s (10 ps limit) to 220 s, with the same codes.
+- ``.tran TSTEP TSTOP`` without a TMAX caps every step at TSTEP, so the 17 ps output step was
+  also the step limit. The converter benches now give TMAX = 60 ps (off the period grid) and
+  let the error control set the step: at tt the ramp, sine, wake and offset runs gave the same
+  codes, ENOB and offsets in a half to a fifth of the time (``signoff sim``, one bench at a
+  time against the CI run before the change).
 - Vectors made with ``let`` belong to the plot that is current, so a check made before
   ``linearize`` is lost after it.
 - ``vlnggen`` names its library after the first ``.v`` file it is given; with

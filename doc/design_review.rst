@@ -6,9 +6,10 @@ concrete cases by hand and found seven faults, R1 to R7. A later reading of the 
 specification added case S1, and a review of the first transistor cut, with its short
 benches run once at the crossings of the specification's ranges, found C1 to C5. Each fault
 is fixed in the circuit or the benches, and each is covered by a bench that runs in CI at
-every corner unless the table says otherwise. Figures are from the schematic, in the whole
-``signoff run signoff/frameflash.toml`` of CI (``build/signoff/frameflash/report.json``),
-unless the table names another run.
+every corner unless the table says otherwise. Figures are from the whole ``signoff run
+signoff/frameflash.toml`` of CI (``build/signoff/frameflash/report.json``) unless the table
+names another run. Since the slice was drawn, every converter run simulates its extracted
+netlist in all fifteen positions; the other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -24,10 +25,10 @@ unless the table names another run.
        starve the latch and XOR tails and swing falls near 235 mV.
      - serious
      - Followers in an isolated p-well with the body on the source; clock followers are
-       nfet_01v8_lvt at 18 um a unit. Unit tails W/L = 40 (12/0.3). Clock pairs 32 um
-       wide. Further headroom work is C3.
+       nfet_01v8_lvt at 18 um a unit. Unit tails W/L = 40 (two 6/0.3 fingers). Slice clock
+       pairs 40 um wide. Further headroom work is C3.
      - swing bench: every gate type's swing and every tail's VDS - VDSAT; project row
-       tail_margin (now at least 100 mV), least 127.7 mV (ss_cold). clocks bench: rows
+       tail_margin (now at least 100 mV), least 128.8 mV (ss_cold). clocks bench: rows
        clock_level and clock_level_cold, 0.945 V at ss_cold. The crossings are C1 and C3.
    * - R2
      - pfet_01v8 does not fit a PMOS-input OTA at 0.3 V or a latch-stack copy under the PMOS
@@ -36,7 +37,7 @@ unless the table names another run.
      - OTA compares at 0.15 V (Y at the midpoint of R_u). No stack copy under the diode; the
        replica tails sit under a cascode on VCAS, the lower-level clock high, so their drain
        follows the gate tails'. Divider switch at the ground end.
-     - stability bench at every corner, phase margin 63.8 deg at ss_cold. startup bench at
+     - stability bench at every corner, phase margin 64.3 deg at ss_cold. startup bench at
        ss_cold: OTA tail VSD - VDSAT 84 mV (44 mV at ss, -40 C, 1.62 V with low passives,
        see the design notes).
    * - R3
@@ -44,7 +45,7 @@ unless the table names another run.
      - serious
      - The sensor is a tenth of a unit tail against a weak pfet mirrored from the floor
        reference; the injector is three unit resistors; PD turns the sensor off.
-     - startup bench at every corner: release 36.8 to 50.7 % of I_u (row release_window),
+     - startup bench at every corner: release 34.8 to 49.4 % of I_u (row release_window),
        injector 105 uA against an OTA sink of 240 uA at ff_hot (``signoff sim``), start-up
        current after settling 1.4 uA at ff_hot. The same bench has a one-cycle power-down
        pulse during wake. The crossings are C4.
@@ -62,15 +63,15 @@ unless the table names another run.
        sample with a near-Nyquist input.
      - moderate
      - L1 and L2 of a slice share CKS; ranks G and B take CKE.
-     - sine bench at 500 MS/s with 31 cycles in 64 samples: ENOB 4.02 at tt. clocks bench:
-       project row cke_lag (at most 30 ps), 8.5 ps at ss_hot.
+     - sine bench at 500 MS/s with 31 cycles in 64 samples: ENOB 3.93 at tt. clocks bench:
+       project row cke_lag (at most 30 ps): CKE now leads CKS by 20.0 to 29.1 ps.
    * - R6
      - Preamp mismatch at short L and the latch term at 125 C put the offset near 7.9 mV.
      - moderate
      - Preamp devices nfet_01v8_lvt 40/0.25 (10 um2), L1 data and cross-coupled devices
        15/0.2 (3 um2).
      - offset bench with the real bias and clock buffer, 30 samples at every corner, with
-       the preamp gain printed: sigma 4.1 to 4.8 mV (ff_hot), schematic slice.
+       the preamp gain printed: sigma 5.0 to 5.9 mV (ff_hot), extracted slice.
    * - R7
      - The CPU time of CI had no margin.
      - moderate
@@ -93,12 +94,12 @@ unless the table names another run.
      - serious
      - The preamplifier pairs (now nfet_01v8_lvt) and the clock-buffer stages sit on LVT
        cascodes whose gate is the replica's cascode bias VCAS, at the replica cascode's
-       density. Unit tails are two 6/0.3 fingers. The swing bench reads settled gates on a
-       stopped clock, and the divider centres the swing at 300 mV.
+       density. Unit tails are two 6/0.3 fingers, written so in every block. The swing bench reads
+       settled gates on a stopped clock, and the divider centres the swing at 300 mV.
      - swing bench at every corner, rows swing, swing_GATE_CORNER and goals
        swing_ratio_GATE_CORNER (now 0.92 to 1.08); signoff/crossings.toml, row
-       swing_crossing (270 to 330 mV). Schematic, ``signoff sim``: 298 to 300 mV at tt, 283 to
-       291 mV at ff_hot, 303 to 307 mV at ss_cold, 305 to 309 mV at the cold crossing.
+       swing_crossing (270 to 330 mV). CI: 283 to 307 mV at the corners, ratios to tt 0.949 to
+       1.029; 289.7 to 308.6 mV at the crossings.
    * - C2
      - One unit replica tail and narrow bars set every tail, about 5 % sigma on every swing at
        once, and no run showed it.
@@ -106,18 +107,18 @@ unless the table names another run.
      - A replica of four units, eight bars at Y, a divider of 1.41 um bars.
      - swing_mismatch bench (bias, clock buffer and one gate of each type), 30 fixed-seed
        samples at tt and ss_cold; row swing_mismatch (every value in 255 to 345 mV) and rows
-       swing_sigma_GATE (at most 15 mV). Schematic, ``signoff sim``: 266 to 332 mV, sigma
-       7.6 to 11.3 mV.
+       swing_sigma_GATE (at most 15 mV). CI, extracted slice: 272.2 to 334.0 mV, sigma
+       8.2 to 12.7 mV.
    * - C3
      - Tail headroom at the cold crossing: 29 mV on the XOR tails and 33 mV on the latch
        tails. The encoder bench drove the ranks from an ideal clock above the real one.
      - serious
      - Unit tails W/L 40, clock followers at 18 um a unit, LVT encoder followers, cascodes
-       at 16 um a unit; the encoder bench takes its clock from the real clock buffer. Three
-       attempts are recorded in the design notes.
+       at 16 um a unit, slice clock pairs 40 um; the encoder bench takes its clock from the
+       real clock buffer. Four attempts are recorded in the design notes.
      - swing bench, row tail_margin (now 100 mV) at the four corners; crossings row
-       tail_margin_crossing (90 mV). Schematic: least 121 mV at ss_cold, 96.7 mV (L2 tail)
-       at ss, -40 C, 1.62 V with low passives, short of the 100 mV aimed at.
+       tail_margin_crossing (90 mV). CI, extracted slice: least 128.8 mV at ss_cold, 100.1 mV
+       (L1 and L2 tails) at ss, -40 C, 1.62 V with low passives.
    * - C4
      - Start-up release at 16 % of I_u (ff, 125 C, 1.62 V, low passives) and 66 % (ss,
        -40 C, 1.98 V, high passives), outside the planned 30 to 60 %.
@@ -126,7 +127,7 @@ unless the table names another run.
        that holds is 30 to 75 %: the weak pfet's reference is set by VDD less a VSG across
        the floor resistors, so release rises with the supply, and settling stays under 75 ns.
      - startup bench, rows bias_settle and release_window at every corner and crossing.
-       Schematic: release 33 to 72 %, settling 38 to 72 ns.
+       CI: release 31.4 to 66.7 %, settling at most 71.9 ns.
    * - C5
      - The outer slices' thresholds moved with the input common mode through the tails'
        output conductance; no range was stated.

@@ -30,48 +30,47 @@ runs at the replica's VDS, and the tails' output conductance does not move the s
 
 ## Results
 
-Every figure below comes from the schematic, in the whole `signoff run signoff/frameflash.toml`
-of CI on commit "Unit tails back to one 12/0.3 device in the schematics", which writes
-`build/signoff/frameflash/report.json`. The slice is drawn and passes its own sign-off (see
-Slice layout), but the converter's runs still simulate its schematic, which no longer carries
-its own inner wire loads (the layout shows 25 to 30 fF on each preamplifier and L1 output). The
-rows that the specification asks for on extracted slices (ramp, offset, 1 GS/s) are therefore
-met on the schematic only and stay on the pending list. Mismatch rows use 30 fixed-seed samples. Corners are tt (1.80 V,
-27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
+Every figure below comes from the whole `signoff run signoff/frameflash.toml` of CI on commit
+"CKS followers of 30 units for the wider clock pairs", which writes
+`build/signoff/frameflash/report.json`. In every run the drawn slice's extracted netlist fills
+all fifteen positions (see Slice layout); the ladder, bias, clock buffer and encoder are
+simulated from their schematics with estimated wire loads. Mismatch rows use 30 fixed-seed
+samples. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and
+ff_hot (1.98 V, 125 C).
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
 | codes missing from the eighth-LSB ramp, 500 MS/s | 0 | 0, all sixteen codes at every corner | all |
 | transition error, same ramp | at most 0.5 LSB | 0 (below the ramp's 1/16 LSB resolution) | all |
-| ENOB, near-Nyquist sine (31 cycles in 64 samples) | at least 3.4 bit | 4.02 | tt only |
-| active power at 500 MS/s | at most 40 mW | 31.2 | tt only |
-| comparator offset, sigma of 30 samples | at most 10 mV | 4.8 | ff_hot |
+| ENOB, near-Nyquist sine (31 cycles in 64 samples) | at least 3.4 bit | 3.93 | tt only |
+| active power at 500 MS/s | at most 40 mW | 32.4 | tt only |
+| comparator offset, sigma of 30 samples | at most 10 mV | 5.94 | ff_hot |
 | swing of every gate type | 255 to 345 mV | 283 to 307 | ff_hot, ss_cold |
-| replica loop phase margin | at least 45 deg | 63.8 | ss_cold |
-| bias start-up to 1 % | at most 180 ns | 71.1 | ss_cold |
-| supply current in power-down | at most 50 uA | 1.76 | ff_hot |
+| replica loop phase margin | at least 45 deg | 64.3 | ss_cold |
+| bias start-up to 1 % | at most 180 ns | 71.9 | ss_cold |
+| supply current in power-down | at most 50 uA | 1.80 | ff_hot |
 | READY after EN, WAKE_COUNT 13 | at most 200 ns | 151.1 | ss_cold |
-| code error after READY | at most 1 LSB | 1 | ss_cold |
+| code error after READY | at most 1 LSB | 1 | tt |
 | codes missing at 1 GS/s (stretch) | 0 | 0 | tt only |
 
-The code errors of 1 LSB after READY are decisions on samples within about 0.1 LSB of a
-threshold, at the peaks of the test sine. The project holds further rows of its own, all met in
-the same run: tail headroom of at least 100 mV (least 127.7 mV, ss_cold), each gate's swing
-within 8 % of its own tt value (widest 0.949, Gray XOR at ff_hot), bias settling within 100 ns
-(80.4 ns on the converter's own VBN net at ss_cold), start-up release at 30 to 75 % of the unit
-current (36.8 to 50.7 %), CKE at most 30 ps behind CKS (8.5 ps), clock levels and encoder codes.
+The code errors of 1 LSB after READY are decisions on samples close to a threshold at the
+peaks of the test sine. The project holds further rows of its own, all met in the same run:
+tail headroom of at least 100 mV (least 128.8 mV, ss_cold), each gate's swing within 8 % of its
+own tt value (0.949 to 1.029), bias settling within 100 ns (87.0 ns on the converter's own VBN
+net at ss_cold), start-up release at 30 to 75 % of the unit current (34.8 to 49.4 %), CKE at
+most 30 ps behind CKS (it leads by 20.0 to 29.1 ps), clock levels and encoder codes.
 
 Swing under mismatch is held by the swing_mismatch bench (the real bias and clock buffer with
-one gate of each type): every one of 30 samples at tt and ss_cold lies within 266.2 to 331.5 mV,
-with a sigma of 7.6 to 11.3 mV a gate type (schematic, same CI run).
+one gate of each type, the slice extracted): every one of 30 samples at tt and ss_cold lies
+within 272.2 to 334.0 mV, with a sigma of 8.2 to 12.7 mV a gate type (same CI run).
 
 The crossings of the specification's ranges that the locked corners do not reach run in CI as
-`signoff/crossings.toml` (schematic, short benches): ss at -40 C with low passives at 1.62 V,
-ss at -40 C with high passives at 1.98 V, ff at 125 C and 1.62 V with low passives, and tt with
-high and with low passives. In the same CI run every gate swings 289.6 to 308.6 mV there, every
-tail keeps at least 96.7 mV of VDS - VDSAT (L2 at ss, -40 C, 1.62 V, low passives, short of the
-100 mV aimed at), the bias settles within 59.3 ns, releases at 31.4 to 66.7 %, keeps 61.9 deg of
-phase margin, and the encoder makes no wrong code.
+`signoff/crossings.toml` (short benches, extracted slice): ss at -40 C with low passives at
+1.62 V, ss at -40 C with high passives at 1.98 V, ff at 125 C and 1.62 V with low passives, and
+tt with high and with low passives. In the same CI run every gate swings 289.7 to 308.6 mV
+there, every tail keeps at least 100.1 mV of VDS - VDSAT (L1 and L2 at ss, -40 C, 1.62 V, low
+passives), the bias settles within 59.3 ns, releases at 31.4 to 66.7 %, keeps 61.9 deg of phase
+margin, and the encoder makes no wrong code.
 
 The input common-mode range over which every transition of the eighth-LSB ramp stays within
 0.25 LSB is 1.1 to 1.3 V (`make ramp-cm`, schematic, tt: 0.125 LSB at 1.1 and 1.3 V, 0.5 LSB at
@@ -91,24 +90,27 @@ every open row and part with its reason.
 
 The comparator slice is drawn by `layout/slice.tcl` in Magic from the kit's device generators
 (`make layout` builds it into `build/layout`, and `make layout-png` draws the picture above). The
-cell is 48.32 um wide and 19.20 um high (927.7 um2), so fifteen slices stack at a 19.2 um pitch,
-inside the 20 um that the converter's wire-load estimates assume. The preamplifier's pairs are
+cell is 48.32 um wide and 20.18 um high (975.1 um2), so fifteen slices stack at a 20.2 um pitch;
+the converter's wire-load estimates follow that pitch. The preamplifier's pairs are
 common-centroid rows with a dummy at each end, L1's data and cross-coupled devices share one
 interdigitated diffusion, the load bars alternate sides, the ten unit tails stand in one row,
 and every device has its own guard ring tied to the one VSS.
 
 `signoff run signoff/slice.toml` checks DRC (the kit's KLayout deck and Magic's full rules), LVS
 by netgen, and the preamplifier's gain on the extracted slice at tt, ss_cold and ff_hot (at
-least 2, least 2.33 at ss_cold, CI run above). The extraction carries 254 fF of wiring
-capacitance, about 30 fF on each preamplifier output. A via left out of the VBN column is
-caught by LVS as a planted fault.
+least 2; 2.42 at worst in the CI run above). The extraction carries 261.9 fF of wiring
+capacitance. A via left out of the VBN column is caught by LVS as a planted fault.
 
-The extracted slice is not yet placed in the converter's runs, for two reasons that the design
-notes give in full. The extraction writes every finger as a device (168 against 46 after
-merging), and a full-converter run with fifteen such slices took 4 to over 7 times as long,
-beyond CI's CPU budget. And the drawn unit tail is two 6/0.3 fingers, which the kit's models give
-3.4 to 5 % less current than the replica's 12/0.3 device, so the drawn slice's gates swing
-3.5 % low against the replica.
+The converter's runs simulate the extracted slice in all fifteen positions. `make pex` takes
+signoff's extraction of the slice (`signoff extract`, which matches it to the schematic) and
+writes each device's fingers, which share all four nets, width and length, as one kit instance
+with `m` and `mult` set to the finger count (python/pex_merge.py): 168 extracted devices become
+42, and every extracted capacitor is kept. `mult` is the kit's parameter that scales mismatch by
+the whole area of the fingers. signoff/frameflash.toml and signoff/crossings.toml name that
+netlist as the slice's extracted netlist; with Magic's finger-by-finger netlist a converter run
+took about four times as long. The schematics write every unit tail, the replica's among them,
+as the drawn device (two 6/0.3 fingers), since the kit's models give two 6 um fingers less
+current than one 12 um device.
 
 ## Getting started
 
@@ -122,8 +124,8 @@ make demo    # the whole converter at tt on a built-in ramp: prints codes, write
 make test    # Python packages, the sequencer library for d_cosim, and the Python tests
 ```
 
-`.ci/run` installs what it uses, builds everything from source, runs `make test`, draws the
-slice (`make layout`), runs `signoff run` on every configuration in `signoff/` and prints
+`.ci/run` installs what it uses, builds everything from source, runs `make test`, draws and
+extracts the slice (`make pex`), runs `signoff run` on every configuration in `signoff/` and prints
 `signoff/pending`. On 8 cores it took 20 minutes of wall time and 126 CPU-minutes, over the
 120 CPU-minutes aimed at (see the design review).
 
