@@ -57,6 +57,13 @@ pex: layout
 layout-png: layout
 	$(or $(PYTHON_EXE),python3) layout/slice_png.py build/layout/slice.gds doc/slice_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
+# SEQUENCER FLOW
+# wake_seq through the stock OpenROAD flow to the final report after routing, in build/flow;
+# prints the worst setup and hold slack of its slow and fast corners and the violations.
+.PHONY: flow
+flow:
+	bash flow/run.sh build/flow
+
 clean:
 	rm -rf build
 

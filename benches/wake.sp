@@ -80,6 +80,8 @@ echo "pd_release_ns = $&pd_release_ns"
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(clkp)-v(clkn) v(vinp)-v(vinn) v(dp3)-v(dn3) v(dp2)-v(dn2) v(dp1)-v(dn1) v(dp0)-v(dn0) v(ready)
+* PD and VBN for the datasheet's wake-up plot
+wrdata bias.txt v(xadc.pd) v(xadc.xcore.vbn)
 echo "vdd $&vsupply" > stimulus.txt
 echo "release $&release" >> stimulus.txt
 echo "full_scale 1.0" >> stimulus.txt

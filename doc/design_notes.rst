@@ -349,6 +349,32 @@ Fix
    tt). The CKE lead grew to 23.2 ps at tt, because the wider followers load the slice line
    stage; the lead shortens no hold path, and the row that bounds CKE's lag holds.
 
+Sequencer flow corners
+----------------------
+
+Symptom
+   The converter is specified from 1.62 to 1.98 V and -40 to 125 C, and the kit's
+   sky130_fd_sc_hd Liberty reaches only 1.60 V, 1.95 V and 100 C.
+Cause
+   The kit characterises its standard cells at those points only.
+Fix
+   None possible in the flow. The flow's slow corner is ss_n40C_1v60 and its fast corner
+   ff_n40C_1v95: on the routed sequencer OpenSTA gave 4.063 ns of setup slack with
+   ss_n40C_1v60 against 4.654 with ss_100C_1v60, and 0.117 ns of hold slack with ff_n40C_1v95
+   against 0.130 with ff_100C_1v95 (one run of each library). No Liberty covers 125 C.
+   The worst hold path is the EN synchroniser's first flop to its second.
+
+Flow figures not read
+---------------------
+
+Symptom
+   signoff reported that no setup_slack_ns line was printed, although the flow bench printed
+   flow.setup_slack_ns.
+Cause
+   signoff prefixes a command bench's figures with the bench's name itself.
+Fix
+   The flow bench prints setup_slack_ns, hold_slack_ns and violations.
+
 Simulator traps
 ---------------
 

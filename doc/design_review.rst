@@ -134,9 +134,33 @@ netlist in all fifteen positions; the other blocks are schematics.
      - moderate
      - The cascoded preamplifier tails (C1) hold each pair's current at any input common
        mode.
-     - ``make ramp-cm`` (ramp at tt at 1.0, 1.1, 1.3 and 1.4 V). One run at 1.3 V on an
-       intermediate circuit: no missing code, worst transition 0.125 LSB. The full study on
-       the final circuit is not run yet; the README states only what was run.
+     - ``make ramp-cm`` (ramp at tt at 1.0, 1.1, 1.3 and 1.4 V, extracted slice): no missing
+       code; worst transition 1.75, 0.25, 0.125 and 0.75 LSB. The README states 1.1 to 1.3 V
+       as the range within 0.25 LSB.
+
+Ramp under mismatch
+-------------------
+
+``make ramp-mismatch`` runs the eighth-LSB ramp at tt with ten fixed-seed mismatch samples,
+the extracted slice in all fifteen positions (``studies/ramp.toml``, outside CI; 6.8 minutes
+of wall time and 26 CPU-minutes for this study and ``make ramp-cm`` together).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Missing codes
+     - Worst transition (LSB)
+   * - 1 to 4
+     - 0
+     - 0.125
+   * - 5
+     - 0
+     - 0.25
+   * - 6 to 10
+     - 0
+     - 0.125
+
 
 Bench times
 -----------

@@ -22,7 +22,7 @@ def main(folder, picture):
     ideal = np.searchsorted(adc.ideal_transitions(stimulus["full_scale"]), levels, side="right")
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.step(levels * 1e3, ideal, where="mid", color="0.7", label="ideal")
-    axes.step(levels * 1e3, found, where="mid", label="schematic, tt")
+    axes.step(levels * 1e3, found, where="mid", label="transistors, extracted slice, tt")
     axes.set_xlabel("differential input (mV)")
     axes.set_ylabel("code")
     axes.legend(loc="upper left")

@@ -73,9 +73,10 @@ passives), the bias settles within 59.3 ns, releases at 31.4 to 66.7 %, keeps 61
 margin, and the encoder makes no wrong code.
 
 The input common-mode range over which every transition of the eighth-LSB ramp stays within
-0.25 LSB is 1.1 to 1.3 V (`make ramp-cm`, schematic, tt: 0.125 LSB at 1.1 and 1.3 V, 0.5 LSB at
-1.4 V, 1.5 LSB at 1.0 V). The ten-seed ramp under mismatch (`make ramp-mismatch`) has not been
-run yet.
+0.25 LSB is 1.1 to 1.3 V (`make ramp-cm`, extracted slice, tt: 0.25 LSB at 1.1 V, 0.125 LSB at
+1.3 V, 0.75 LSB at 1.4 V, 1.75 LSB at 1.0 V; no code is missing at any of them). The ten-seed
+ramp under mismatch (`make ramp-mismatch`, extracted slice, tt) shows every code in every seed,
+with the worst transition 0.125 LSB in nine seeds and 0.25 LSB in one.
 
 The model, the sequencer's bench, reset test and flow are not built yet. `signoff/pending` lists
 every open row and part with its reason.
@@ -126,8 +127,9 @@ make test    # Python packages, the sequencer library for d_cosim, and the Pytho
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test`, draws and
 extracts the slice (`make pex`), runs `signoff run` on every configuration in `signoff/` and prints
-`signoff/pending`. On 8 cores it took 20 minutes of wall time and 126 CPU-minutes, over the
-120 CPU-minutes aimed at (see the design review).
+`signoff/pending`. On 8 cores, on commit "CKS followers of 30 units for the wider clock pairs",
+it took 14.8 minutes of wall time and 106.7 CPU-minutes, within the 120 aimed at; the benches'
+step cap was lifted after that run (see the design review's bench times).
 
 ## Pins
 
