@@ -85,5 +85,7 @@ wrdata bias.txt v(xadc.pd) v(xadc.xcore.vbn)
 echo "vdd $&vsupply" > stimulus.txt
 echo "release $&release" >> stimulus.txt
 echo "full_scale 1.0" >> stimulus.txt
+echo "wake_count 13" >> stimulus.txt
+echo "seq_period 10e-9" >> stimulus.txt
 .endc
 .end

@@ -94,12 +94,54 @@ def wake(folder):
     if count < 8:
         raise ValueError(f"only {count} samples follow READY")
     levels, found = sampled(time, wave, first, count)
-    expected = np.clip(np.floor(levels / (stimulus["full_scale"] / adc.LEVELS)) + adc.LEVELS // 2, 0, adc.LEVELS - 1)
+    expected = ideal_codes(levels, stimulus["full_scale"])
+    errors = sample_errors(time, wave, edges, stimulus["full_scale"])
     return {
         "ready_ns": (ready[0] - stimulus["release"]) * 1e9,
         "code_error_lsb": float(np.max(np.abs(found - expected))),
         "samples_after_ready": count,
+        "least_wake_count": least_wake_count(edges[:errors.size], errors, ready[0],
+                                             int(stimulus["wake_count"]), stimulus["seq_period"]),
     }
+
+
+def ideal_codes(levels, full_scale):
+    """Codes of an ideal converter for differential input levels."""
+    return np.clip(np.floor(np.asarray(levels) / (full_scale / adc.LEVELS)) + adc.LEVELS // 2, 0, adc.LEVELS - 1)
+
+
+def sample_errors(time, wave, edges, full_scale):
+    """Code error in LSB of the sample taken at each falling edge that has its code in the
+    record; a sample with an undecided bit counts as an infinite error."""
+    taken = edges[:edges.size - LATENCY]
+    read = edges[LATENCY:] - READ_AHEAD
+    bits = np.column_stack([adc.sample(time, wave[name], read) for name in COLUMNS[2:]])
+    codes = (bits > 0).astype(int) @ (2 ** np.arange(adc.BITS - 1, -1, -1))
+    errors = np.abs(codes - ideal_codes(adc.sample(time, wave["input"], taken), full_scale)).astype(float)
+    errors[np.any(np.abs(bits) < 0.05, axis=1)] = np.inf
+    return errors
+
+
+def least_wake_count(taken, errors, ready_time, wake_count, seq_period, limit=1.0, least_samples=8):
+    """Least WAKE_COUNT after which every sample is within `limit` LSB.
+
+    READY rises exactly WAKE_COUNT SEQCLK periods after PD falls, so with the count run it
+    would have risen at ready_time + (k - wake_count) * seq_period for count k. The samples
+    taken from then on must all be within the limit. 16, beyond the pins' range, means that
+    no count does.
+    """
+    taken, errors = np.asarray(taken, dtype=float), np.asarray(errors, dtype=float)
+    if taken.size != errors.size or taken.size == 0:
+        raise ValueError("sample instants and errors differ in number or are empty")
+    if not 0 <= wake_count <= 15 or seq_period <= 0:
+        raise ValueError("the count must lie in 0 to 15 and the period be positive")
+    for count in range(16):
+        after = taken >= ready_time + (count - wake_count) * seq_period
+        if after.sum() < least_samples:
+            raise ValueError(f"only {after.sum()} samples follow READY at count {count}")
+        if np.max(errors[after]) <= limit:
+            return count
+    return 16
 
 
 BENCHES = {"ramp": ramp, "sine": sine, "wake": wake}

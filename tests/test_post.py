@@ -55,10 +55,61 @@ def test_wake_counts_code_errors_after_ready(tmp_path):
     levels = np.linspace(-0.4, 0.4, 30)
     thresholds = adc.ideal_transitions(1.0) + 1.5 * LSB
     columns = post.COLUMNS + ("ready",)
-    write_run(tmp_path, levels, thresholds, extra="vdd 1.8\nfull_scale 1.0\nrelease 1e-9\n", ready=10.1e-9, columns=columns)
+    extra = "vdd 1.8\nfull_scale 1.0\nrelease 1e-9\nwake_count 3\nseq_period 2e-9\n"
+    write_run(tmp_path, levels, thresholds, extra=extra, ready=10.1e-9, columns=columns)
     figures = post.wake(tmp_path)
     assert figures["ready_ns"] == pytest.approx(9.1, abs=0.02)
     assert figures["code_error_lsb"] == 2
+    # Thresholds 1.5 LSB high put every sample of this ramp 1 or 2 LSB low, so no count can
+    # leave all samples within 1 LSB.
+    assert figures["least_wake_count"] == 16
+
+
+def test_wake_needs_its_count_and_period(tmp_path):
+    levels = np.linspace(-0.4, 0.4, 30)
+    columns = post.COLUMNS + ("ready",)
+    write_run(tmp_path, levels, extra="vdd 1.8\nfull_scale 1.0\nrelease 1e-9\n", ready=10.1e-9, columns=columns)
+    with pytest.raises(KeyError):
+        post.wake(tmp_path)
+
+
+TAKEN = np.arange(40) * 2e-9  # one sample every 2 ns from 0 to 78 ns
+
+
+def test_least_wake_count_after_the_last_bad_sample():
+    errors = np.zeros(TAKEN.size)
+    errors[:12] = np.inf  # undecided until 22 ns
+    # READY rose at 30 ns with count 13 and a 1 ns SEQCLK, so count k rises at 17 + k ns.
+    assert post.least_wake_count(TAKEN, errors, 30e-9, 13, 1e-9) == 6  # 23 ns, after 22 ns
+    errors[15] = 2.0  # one sample 2 LSB off at 30 ns
+    assert post.least_wake_count(TAKEN, errors, 30e-9, 13, 1e-9) == 14  # 31 ns
+
+
+def test_least_wake_count_takes_the_limit_inclusive_in_either_order():
+    errors = np.zeros(TAKEN.size)
+    errors[5], errors[10] = 1.0, 3.0
+    assert post.least_wake_count(TAKEN, errors, 20e-9, 10, 1e-9) == 11  # after 20 ns
+    errors[5], errors[10] = 3.0, 1.0
+    assert post.least_wake_count(TAKEN, errors, 20e-9, 10, 1e-9) == 1  # after 10 ns
+
+
+def test_least_wake_count_scales_with_the_period():
+    errors = np.zeros(TAKEN.size)
+    errors[:6] = np.inf  # undecided until 10 ns
+    assert post.least_wake_count(TAKEN, errors, 40e-9, 13, 2e-9) == 0  # 14 ns
+    assert post.least_wake_count(TAKEN, errors, 60e-9, 13, 4e-9) == 1  # 8 ns, then 12 ns
+
+
+def test_least_wake_count_refuses_bad_input():
+    errors = np.zeros(TAKEN.size)
+    with pytest.raises(ValueError, match="differ"):
+        post.least_wake_count(TAKEN, errors[:-1], 30e-9, 13, 1e-9)
+    with pytest.raises(ValueError, match="0 to 15"):
+        post.least_wake_count(TAKEN, errors, 30e-9, 16, 1e-9)
+    with pytest.raises(ValueError, match="samples follow"):
+        post.least_wake_count(TAKEN, errors, 120e-9, 0, 1e-9)
+    errors[-1] = np.inf
+    assert post.least_wake_count(TAKEN, errors, 30e-9, 13, 1e-9) == 16
 
 
 def test_missing_or_garbled_files_fail(tmp_path):
