@@ -57,6 +57,14 @@ pex: layout
 layout-png: layout
 	$(or $(PYTHON_EXE),python3) layout/slice_png.py build/layout/slice.gds doc/slice_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
+# DATASHEET
+# The electrical characteristics table and the plots of doc/datasheet.rst, from the run
+# folders of the last whole `make signoff` (or CI) run.
+.PHONY: datasheet
+datasheet: deps
+	test -f build/signoff/frameflash/spec/values.csv || { echo "run make signoff first"; exit 1; }
+	$(PYTHON) -m python.datasheet build/signoff/frameflash/spec doc
+
 # SEQUENCER FLOW
 # wake_seq through the stock OpenROAD flow to the final report after routing, in build/flow;
 # prints the worst setup and hold slack of its slow and fast corners and the violations.

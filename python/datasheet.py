@@ -7,8 +7,10 @@ names its source: the transistors (the extracted slice in all fifteen positions)
 A run folder or file that is missing, or a record that does not parse, stops the script.
 """
 
+import csv
 import pathlib
 import sys
+import tomllib
 
 import matplotlib
 
@@ -20,6 +22,35 @@ from python import adc, post  # noqa: E402
 
 SIZE = (5.2, 3.4)
 DPI = 100
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CONFIGS = ("signoff/frameflash.limits.toml", "signoff/frameflash.toml")
+
+# Rows of the electrical characteristics: row name, what it is, and what was simulated.
+EXTRACTED = "extracted slice, other blocks schematic"
+TABLE = (
+    ("ramp_codes", "Codes missing, eighth-LSB ramp, 500 MS/s", EXTRACTED),
+    ("ramp_transitions", "Worst code-transition error, same ramp", EXTRACTED),
+    ("enob_tt", "ENOB, near-Nyquist sine (31 cycles in 64 samples)", EXTRACTED),
+    ("active_power", "Active power at 500 MS/s", EXTRACTED),
+    ("offset_sigma", "Comparator offset, sigma of 30 samples", EXTRACTED + ", mismatch"),
+    ("swing", "CML swing, every gate type", EXTRACTED),
+    ("tail_margin", "Least tail VDS - VDSAT", EXTRACTED),
+    ("swing_mismatch", "CML swing under mismatch, 30 samples", EXTRACTED + ", mismatch"),
+    ("loop_phase_margin", "Replica-bias loop phase margin", "bias schematic"),
+    ("bias_startup", "Bias start-up to 1 %", "bias schematic"),
+    ("bias_settle_core", "Bias settling on the converter's VBN, from PD falling", EXTRACTED),
+    ("pd_current", "Supply current in power-down", EXTRACTED),
+    ("ready_time", "READY after EN rises, WAKE_COUNT 13", EXTRACTED + ", sequencer logic"),
+    ("wake_codes", "Largest code error after READY", EXTRACTED + ", sequencer logic"),
+    ("cke_lag", "CKE crossing after CKS crossing", EXTRACTED),
+    ("codes_1gsps", "Codes missing at 1 GS/s (stretch)", EXTRACTED),
+    ("model_enob", "Model ENOB, same sine record", "model, parameters from the blocks"),
+    ("seq_bench", "Sequencer bench failures", "logic and model"),
+    ("seq_reset", "Unknown outputs after reset", "logic"),
+    ("flow_setup_slack", "Sequencer setup slack, slow and fast, 5 % derate", "routed logic"),
+    ("flow_hold_slack", "Sequencer hold slack, slow and fast, 5 % derate", "routed logic"),
+    ("flow_violations", "Routing, antenna and unrouted violations", "routed logic"),
+)
 
 
 def spectrum_db(codes):
@@ -102,6 +133,74 @@ def plot_spectrum(spec, picture, model_codes=None, model_cycles=None):
     plt.close(figure)
 
 
+def read_limits(root):
+    """{row: (min, max, unit)} of every [[spec]] in the converter's configuration files."""
+    limits = {}
+    for name in CONFIGS:
+        with open(pathlib.Path(root) / name, "rb") as stream:
+            for spec in tomllib.load(stream).get("spec", []):
+                if spec["name"] in limits:
+                    continue
+                limits[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""))
+    return limits
+
+
+def read_values(path):
+    """{row: {corner: [values]}} from a signoff spec/values.csv."""
+    values = {}
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows or set(rows[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise ValueError(f"{path} is not a signoff values table")
+    for row in rows:
+        corner = row["where"].split(",")[0].split(" ")[0]
+        try:
+            value = float(row["value"])
+        except ValueError:
+            value = float("nan")
+        if not np.isfinite(value):
+            raise ValueError(f"{path}: {row['row']} at {row['where']} is {row['value']!r}")
+        values.setdefault(row["row"], {}).setdefault(corner, []).append(value)
+    return values
+
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def table(values, limits):
+    """The electrical characteristics as an RST list table: limit, min, tt and max over the
+    corners that the row ran at."""
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 34 10 9 9 9 9 20", "",
+             "   * - Characteristic", "     - Limit", "     - Min", "     - tt", "     - Max",
+             "     - Unit", "     - Simulated"]
+    for name, words, source in TABLE:
+        if name not in limits:
+            raise ValueError(f"no row {name} in the configuration")
+        low, high, unit = limits[name]
+        limit = " to ".join(number(v) for v in (low, high) if v is not None)
+        if low is not None and high is None:
+            limit = f">= {number(low)}"
+        elif high is not None and low is None:
+            limit = f"<= {number(high)}"
+        found = values.get(name)
+        if not found:
+            cells = ("not run", "", "")
+        else:
+            every = [v for corner in found.values() for v in corner]
+            typical = found.get("tt")
+            if not typical:
+                tt = ""
+            elif min(typical) == max(typical):
+                tt = number(typical[0])
+            else:
+                tt = f"{number(min(typical))} to {number(max(typical))}"
+            cells = (number(min(every)), tt, number(max(every)))
+        lines += [f"   * - {words}", f"     - {limit}", *[f"     - {c}" for c in cells],
+                  f"     - {unit}", f"     - {source}"]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
@@ -110,6 +209,9 @@ def main(argv=None):
     spec, out = pathlib.Path(argv[0]), pathlib.Path(argv[1])
     out.mkdir(parents=True, exist_ok=True)
     try:
+        rows = table(read_values(spec / "values.csv"), read_limits(pathlib.Path.cwd()))
+        (out / "datasheet_table.rst").write_text(
+            f".. Generated by python/datasheet.py from {spec}/values.csv; do not edit.\n\n" + rows)
         plot_wake(spec, out / "wake_tt.png")
         plot_spectrum(spec, out / "spectrum_tt.png")
     except (OSError, ValueError) as error:

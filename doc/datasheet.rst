@@ -1,0 +1,235 @@
+frameflash: 4-bit 500 MS/s CML flash ADC with fast power-down
+============================================================
+
+General description
+-------------------
+
+frameflash is a 4-bit flash analog-to-digital converter hard macro on SKY130 (sky130A), built
+in current-mode logic for the receive path of a burst-mode optical link. It converts at
+500 MS/s and powers down between bursts; a wake-up sequencer on a 100 MHz clock releases its
+bias and raises READY when codes are valid, within 200 ns over -40 to 125 C and a 1.62 to
+1.98 V supply. A replica-bias loop sets every CML tail from a ground-referenced swing
+reference, so the 300 mV swing holds over supply and temperature without trim.
+
+- 4 bits, 1.0 V peak-to-peak differential full scale (62.5 mV LSB), 50 ohm source
+- 500 MS/s; every code present at 1 GS/s at typical (stretch figure)
+- ENOB 3.9 bit at near-Nyquist input, typical
+- about 32 mW at 500 MS/s, under 2 uA in power-down
+- READY 151 ns after EN with the count used in test (13); least count that meets the code
+  error: 4 to 7 SEQCLK cycles over the corners
+- one comparator slice 48.32 x 20.18 um, fifteen on a 20.2 um pitch
+
+Every figure in this datasheet comes from simulation; nothing has been measured on silicon.
+Unless a line says otherwise, figures come from the whole ``signoff run
+signoff/frameflash.toml`` of CI named in the README's results, at the four corners tt
+(1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives)
+and ff_hot (1.98 V, 125 C, low passives). Transistor runs simulate the drawn slice's extracted
+netlist in all fifteen positions and the other analog blocks as schematics with estimated wire
+loads; model figures come from the real-number model with parameters taken from the blocks
+at the same corner.
+
+Block diagram
+-------------
+
+::
+
+    VINP/VINN ──┬─────────────────────────────────┐
+    VREFT ── ladder, 16 segments ── VREFB          │
+                │ taps k and 16-k                  ▼
+                └──► slice k: preamp ─ L1 ─ L2 ──► T1..T15   (15 slices)
+                                                   │
+                     encoder: XOR to Gray ─ rank G ─ XOR to binary ─ rank B ──► DP/DN[3:0]
+    CLKP/CLKN ── clock buffer ── CKS to L1 and L2, CKE to ranks G and B
+    VREF ── bias: divider, replica, OTA, start-up, power-down ── VBN to every tail
+    SEQCLK, RST_N, EN, WAKE_COUNT[3:0] ── wake_seq ── PD to the bias, READY
+
+Each slice's preamplifier compares VINP with tap k and VINN with tap 16-k in two pairs whose
+drains cross, so the input common mode cancels and the outer taps have no dead zone. L1
+tracks while the clock is high and regenerates from its falling edge; L2 holds it for the
+encoder. The encoder turns the thermometer code into Gray code with XOR gates, latches it in
+rank G, turns it into binary and latches it in rank B.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - single supply
+   * - VINP, VINN
+     - input
+     - common mode 1.1 to 1.3 V, 1.0 V peak-to-peak differential
+     - analog input
+   * - VREFT, VREFB
+     - input
+     - 1.45 V, 0.95 V
+     - ladder ends; the bench references are switched off in power-down
+   * - VREF
+     - input
+     - 1.2 V
+     - swing reference
+   * - CLKP, CLKN
+     - input
+     - CML, 300 mV single-ended, high at VDD - 0.15 V
+     - sampling clock, 500 MHz
+   * - SEQCLK
+     - input
+     - CMOS
+     - sequencer clock, 100 MHz
+   * - RST_N
+     - input
+     - CMOS
+     - sequencer reset, asynchronous assert
+   * - EN
+     - input
+     - CMOS, asynchronous
+     - burst enable; low powers the converter down
+   * - WAKE_COUNT[3:0]
+     - input
+     - CMOS, static while EN is high
+     - SEQCLK cycles from bias release to READY
+   * - READY
+     - output
+     - CMOS
+     - codes are valid
+   * - DP[3:0], DN[3:0]
+     - output
+     - CML, 300 mV
+     - binary code, MSB first, 1.5 clock periods after sampling; changes while the clock
+       is low and holds while it is high
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Input common mode (every transition within 0.25 LSB)
+     - 1.1
+     - 1.2
+     - 1.3
+     - V
+   * - Sampling clock
+     -
+     - 500
+     -
+     - MHz
+   * - SEQCLK
+     -
+     - 100
+     -
+     - MHz
+
+Electrical characteristics
+--------------------------
+
+Limits are the specification's and the project's own rows; min and max are taken over the
+corners at which the row runs, and the tt column is the typical corner's value (a range where
+one run prints several values, such as one swing for each gate type). The table is written by
+``make datasheet`` (python/datasheet.py) from the CI run's ``spec/values.csv``.
+
+.. include:: datasheet_table.rst
+
+Notes on the table:
+
+- The transition error of 0 LSB means that every transition lies within the ramp's 1/16 LSB
+  resolution of its ideal place.
+- The code errors of 1 LSB after READY are decisions on samples close to a threshold at the
+  peaks of the wake bench's sine.
+- The sequencer's slacks are at the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
+  1.95 V) standard-cell Liberty, the nearest the kit has to the specified range; no Liberty
+  covers 125 C.
+
+Wake-up timing
+--------------
+
+.. image:: wake_tt.png
+
+EN is synchronised in two SEQCLK flops; PD falls straight from the second, 20 to 30 ns after
+EN rises, and the bias starts. READY rises exactly WAKE_COUNT SEQCLK cycles after PD falls.
+The wake bench (transistors, the sequencer's logic in the simulator) runs with WAKE_COUNT 13:
+READY comes 151.0 to 151.1 ns after EN at every corner, with at most 1 LSB of code error after
+it. From the same runs, the least count after which every later sample is within 1 LSB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Least WAKE_COUNT
+     - 5
+     - 7
+     - 7
+     - 4
+
+WAKE_COUNT 7 is the least that meets the code error at every corner; 13, the count that CI
+runs, leaves the bias settled within 1 % before READY at every corner (87.0 ns from PD
+falling at ss_cold) and is the recommended setting. WAKE_COUNT 0 raises READY while the bias
+is still settling.
+
+Power-down entry and exit
+-------------------------
+
+EN low drops READY and raises PD on the next SEQCLK edge. PD pulls every tail gate (VBN) to
+VSS, opens the swing divider and turns the start-up and the OTA's floor off; only leakage
+remains (0.22 uA at tt, 1.80 uA at ff_hot). The ladder's bench references are switched off by
+the system. EN low for one cycle during a wake restarts the count, and so does a reset. On
+exit the start-up injects current into the replica until it carries 35 to 50 % of its final
+value, then releases; the loop settles within 1 % in at most 72 ns on the bias block alone and
+87 ns on the converter's own VBN net.
+
+Input common mode
+-----------------
+
+Both pairs of a slice see the input common mode, and the cascoded tails hold their currents,
+so the thresholds move little with it. The eighth-LSB ramp at tt (``make ramp-cm``, extracted
+slice) keeps every transition within 0.25 LSB from 1.1 to 1.3 V: 0.25 LSB at 1.1 V and
+0.125 LSB at 1.3 V, against 0.75 LSB at 1.4 V and 1.75 LSB at 1.0 V, with no missing code at
+any of them.
+
+Spectrum
+--------
+
+.. image:: spectrum_tt.png
+
+The 64-sample record of the near-Nyquist sine at tt (transistors).
+
+Using the model
+---------------
+
+The real-number model, rtl/frameflash_model.sv, is written to sit beside wake_seq in a
+SystemVerilog testbench as the two sit on the chip.
+
+Layout
+------
+
+.. image:: slice_layout.png
+
+The comparator slice, drawn in Magic from the kit's device generators: 48.32 x 20.18 um
+(975.1 um2), 261.9 fF of extracted wiring capacitance, clean in DRC (the kit's KLayout deck and
+Magic's full rules) and LVS.
