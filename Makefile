@@ -65,6 +65,20 @@ datasheet: deps
 	test -f build/signoff/frameflash/spec/values.csv || { echo "run make signoff first"; exit 1; }
 	$(PYTHON) -m python.datasheet build/signoff/frameflash/spec doc
 
+# MODEL
+# The model bench at tt: block benches, parameters, and the model's records, in build/model.
+.PHONY: model
+model: deps pex
+	signoff sim $(CONFIG) model --corner tt --out build/model
+
+# SEQUENCER BENCHES
+# The self-checking bench around the model and the reset test, both in Icarus.
+.PHONY: seq seqreset
+seq:
+	$(PYTHON) -m python.seq seq build/seq
+seqreset:
+	$(PYTHON) -m python.seq seqreset build/seqreset
+
 # SEQUENCER FLOW
 # wake_seq through the stock OpenROAD flow to the final report after routing, in build/flow;
 # prints the worst setup and hold slack of its slow and fast corners and the violations.

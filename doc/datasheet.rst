@@ -195,7 +195,8 @@ is still settling.
 Power-down entry and exit
 -------------------------
 
-EN low drops READY and raises PD on the next SEQCLK edge. PD pulls every tail gate (VBN) to
+EN low drops READY and raises PD together, on the second SEQCLK rising edge after EN falls
+(EN passes the same two synchroniser flops). PD pulls every tail gate (VBN) to
 VSS, opens the swing divider and turns the start-up and the OTA's floor off; only leakage
 remains (0.22 uA at tt, 1.80 uA at ff_hot). The ladder's bench references are switched off by
 the system. EN low for one cycle during a wake restarts the count, and so does a reset. On

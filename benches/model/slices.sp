@@ -1,0 +1,136 @@
+frameflash model: thresholds, track path, L1 regeneration and clock-to-output of the converter
+
+.include SIGNOFF_HEADER
+.include SIGNOFF_NETLIST
+.include spice/frameflash_core.spice
+
+* TIMELINE
+* The clock rests high for the first two parts, so every L1 tracks: a triangle over the full
+* input range gives the thresholds and the static transfer, then two periods of the
+* near-Nyquist sine give the track path. The clock then runs for seven samples.
+.param rate=500e6 period={1/rate}
+.param lsb=0.0625 span=0.56 sweep=6n
+.param amplitude=0.49 frequency={31/64*rate} sine_start={4*sweep + 0.5n} sine_stop={sine_start + 2/frequency}
+.param clock_start={sine_stop + 1n} samples=7 small=0.2m slope=0.75e9 vernier=24p
+.param stop={clock_start + (samples - 1)*period + 1.2n}
+.csparam rate={rate} span={span} sweep={sweep} amplitude={amplitude} frequency={frequency}
+.csparam sine_start={sine_start} sine_stop={sine_stop} clock_start={clock_start}
+.csparam samples={samples} small={small} slope={slope} vernier={vernier} stop={stop}
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vreft reft 0 1.45
+rreft reft vreft 2 $ reference buffer output
+vrefb refb 0 0.95
+rrefb refb vrefb 2
+vref ref 0 1.2
+rref ref vref 10
+vpd pdsrc 0 0
+rpd pdsrc pd 100
+
+* CLOCK
+* A CML driver at 300 mV a side with 50 ps edges, high until the first falling edge at
+* clock_start.
+vclkp clkpsrc 0 pulse({vdd-0.15} {vdd-0.45} {clock_start} 50p 50p {period/2-50p} {period})
+vclkn clknsrc 0 pulse({vdd-0.45} {vdd-0.15} {clock_start} 50p 50p {period/2-50p} {period})
+rclkp clkpsrc clkp 50
+rclkn clknsrc clkn 50
+
+* INPUT
+* Triangle, then the sine from its negative peak, then one input a sample, each set just
+* after the sample before. Samples 1 to 4 ramp through the whole input range at the
+* near-Nyquist sine's steepest slope, up and down in turn, each crossing zero 24 ps later
+* against its own clock edge than the one before, so that their codes bracket the instant
+* at which the slices sample. Sample 0 lies half an LSB below slice 8's threshold. The last
+* ramp is cut short after its sample, so that the preamplifiers have settled when samples 5
+* and 6, 0.2 mV above and below slice 8's threshold, start L1's regeneration.
+.param half={lsb/2}
+.param edge0={clock_start + 25p}
+.param cross1={edge0 + 1*period + (1 - 2.5)*vernier}
+.param cross2={edge0 + 2*period + (2 - 2.5)*vernier}
+.param cross3={edge0 + 3*period + (3 - 2.5)*vernier}
+.param cross4={edge0 + 4*period + (4 - 2.5)*vernier}
+vtriangle triangle 0 pwl(0 {-span} {2*sweep} {span} {4*sweep} {-span} {sine_start} {-amplitude}
++ {sine_stop} {-amplitude} {sine_stop + 50p} {-half}
++ {edge0 + 0.55n} {-half} {edge0 + 0.6n} {-span}
++ {cross1 - span/slope} {-span} {cross1 + span/slope} {span}
++ {cross2 - span/slope} {span} {cross2 + span/slope} {-span}
++ {cross3 - span/slope} {-span} {cross3 + span/slope} {span}
++ {cross4 - span/slope} {span} {edge0 + 4*period + 0.5n} {slope*(cross4 - edge0 - 4*period - 0.5n)}
++ {edge0 + 4*period + 0.55n} {small}
++ {edge0 + 5*period + 0.55n} {small} {edge0 + 5*period + 0.6n} {-small})
+bsine sine 0 v = (time > sine_start && time < sine_stop) ? amplitude*(1 - cos(2*pi*frequency*(time - sine_start))) : 0
+ediff diff 0 value={v(triangle) + v(sine)}
+einp inpsrc 0 value={1.2 + v(diff)/2}
+einn innsrc 0 value={1.2 - v(diff)/2}
+rinp inpsrc vinp 50
+rinn innsrc vinn 50
+
+* CONVERTER
+xcore vinp vinn vreft vrefb vref clkp clkn pd dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 vdd 0 frameflash_core
+cl3p dp3 0 20f
+cl3n dn3 0 20f
+cl2p dp2 0 20f
+cl2n dn2 0 20f
+cl1p dp1 0 20f
+cl1n dn1 0 20f
+cl0p dp0 0 20f
+cl0n dn0 0 20f
+
+.control
+save clkp clkn xcore.cksp xcore.cksn diff vinp vinn dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0
+save xcore.tp8 xcore.tn8
+save xcore.xslice1.amp_p xcore.xslice1.amp_n
+save xcore.xslice2.amp_p xcore.xslice2.amp_n
+save xcore.xslice3.amp_p xcore.xslice3.amp_n
+save xcore.xslice4.amp_p xcore.xslice4.amp_n
+save xcore.xslice5.amp_p xcore.xslice5.amp_n
+save xcore.xslice6.amp_p xcore.xslice6.amp_n
+save xcore.xslice7.amp_p xcore.xslice7.amp_n
+save xcore.xslice8.amp_p xcore.xslice8.amp_n
+save xcore.xslice9.amp_p xcore.xslice9.amp_n
+save xcore.xslice10.amp_p xcore.xslice10.amp_n
+save xcore.xslice11.amp_p xcore.xslice11.amp_n
+save xcore.xslice12.amp_p xcore.xslice12.amp_n
+save xcore.xslice13.amp_p xcore.xslice13.amp_n
+save xcore.xslice14.amp_p xcore.xslice14.amp_n
+save xcore.xslice15.amp_p xcore.xslice15.amp_n
+save xcore.xslice1.l1_p xcore.xslice1.l1_n xcore.xslice2.l1_p xcore.xslice2.l1_n
+save xcore.xslice3.l1_p xcore.xslice3.l1_n xcore.xslice4.l1_p xcore.xslice4.l1_n
+save xcore.xslice5.l1_p xcore.xslice5.l1_n xcore.xslice6.l1_p xcore.xslice6.l1_n
+save xcore.xslice7.l1_p xcore.xslice7.l1_n xcore.xslice8.l1_p xcore.xslice8.l1_n
+save xcore.xslice9.l1_p xcore.xslice9.l1_n xcore.xslice10.l1_p xcore.xslice10.l1_n
+save xcore.xslice11.l1_p xcore.xslice11.l1_n xcore.xslice12.l1_p xcore.xslice12.l1_n
+save xcore.xslice13.l1_p xcore.xslice13.l1_n xcore.xslice14.l1_p xcore.xslice14.l1_n
+save xcore.xslice15.l1_p xcore.xslice15.l1_n
+tran 1p $&stop 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata slices.txt v(clkp)-v(clkn) v(xcore.cksp)-v(xcore.cksn) v(diff) v(vinp)-v(vinn)
++ v(xcore.tp8)-v(xcore.tn8) v(dp3)-v(dn3) v(dp2)-v(dn2) v(dp1)-v(dn1) v(dp0)-v(dn0)
++ v(xcore.xslice1.l1_p)-v(xcore.xslice1.l1_n) v(xcore.xslice2.l1_p)-v(xcore.xslice2.l1_n)
++ v(xcore.xslice3.l1_p)-v(xcore.xslice3.l1_n) v(xcore.xslice4.l1_p)-v(xcore.xslice4.l1_n)
++ v(xcore.xslice5.l1_p)-v(xcore.xslice5.l1_n) v(xcore.xslice6.l1_p)-v(xcore.xslice6.l1_n)
++ v(xcore.xslice7.l1_p)-v(xcore.xslice7.l1_n) v(xcore.xslice8.l1_p)-v(xcore.xslice8.l1_n)
++ v(xcore.xslice9.l1_p)-v(xcore.xslice9.l1_n) v(xcore.xslice10.l1_p)-v(xcore.xslice10.l1_n)
++ v(xcore.xslice11.l1_p)-v(xcore.xslice11.l1_n) v(xcore.xslice12.l1_p)-v(xcore.xslice12.l1_n)
++ v(xcore.xslice13.l1_p)-v(xcore.xslice13.l1_n) v(xcore.xslice14.l1_p)-v(xcore.xslice14.l1_n)
++ v(xcore.xslice15.l1_p)-v(xcore.xslice15.l1_n)
++ v(xcore.xslice1.amp_p)-v(xcore.xslice1.amp_n)
++ v(xcore.xslice2.amp_p)-v(xcore.xslice2.amp_n)
++ v(xcore.xslice3.amp_p)-v(xcore.xslice3.amp_n)
++ v(xcore.xslice4.amp_p)-v(xcore.xslice4.amp_n)
++ v(xcore.xslice5.amp_p)-v(xcore.xslice5.amp_n)
++ v(xcore.xslice6.amp_p)-v(xcore.xslice6.amp_n)
++ v(xcore.xslice7.amp_p)-v(xcore.xslice7.amp_n)
++ v(xcore.xslice8.amp_p)-v(xcore.xslice8.amp_n)
++ v(xcore.xslice9.amp_p)-v(xcore.xslice9.amp_n)
++ v(xcore.xslice10.amp_p)-v(xcore.xslice10.amp_n)
++ v(xcore.xslice11.amp_p)-v(xcore.xslice11.amp_n)
++ v(xcore.xslice12.amp_p)-v(xcore.xslice12.amp_n)
++ v(xcore.xslice13.amp_p)-v(xcore.xslice13.amp_n)
++ v(xcore.xslice14.amp_p)-v(xcore.xslice14.amp_n)
++ v(xcore.xslice15.amp_p)-v(xcore.xslice15.amp_n)
+print rate span sweep amplitude frequency sine_start sine_stop clock_start samples small slope vernier > slices_stimulus.txt
+.endc
+.end

@@ -1,0 +1,397 @@
+// Self-checking testbench of the wake-up sequencer driving the converter's model.
+`timescale 1ns / 1ps
+
+module tb_wake_seq;
+
+  // CLOCKS
+  // The sampling clock rises 0.25 ns into each 2 ns period, and codes are read in the middle
+  // of its high phase, so no read or sample falls on a SEQCLK edge.
+  localparam real SEQ_PERIOD    = 10.0;     // 100 MHz SEQCLK
+  localparam real SAMPLE_PERIOD = 2.0;      // 500 MS/s
+  localparam real SAMPLE_DELAY  = 0.25;
+  localparam real READ_DELAY    = SAMPLE_PERIOD / 4;
+  localparam real SAME_TIME     = 0.0005;   // ns, below the 1 ps resolution
+
+  // INPUT STEPS
+  localparam real STEP_DELAY  = 0.6;        // ns after the sampling clock falls
+  localparam real STEP_RAMP   = 0.2;
+  localparam int  RAMP_POINTS = 10;
+  localparam real COMMON_MODE = 1.2;
+  localparam real OUTER_WIDTH = 0.0625;     // V, code 0 below and code 15 above, one LSB wide
+
+  // The datasheet's recommended WAKE_COUNT, with which the bias has settled within 1 % before
+  // READY at every corner. Smaller counts raise READY while it may still be settling.
+  localparam int RECOMMENDED_COUNT = 13;
+
+  // Codes checked in each wake at the least, which a wake misses only if READY fell early or
+  // the code reads stopped.
+  localparam int LEAST_CODES = 40;
+
+  logic       seqclk = 1'b0;
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       en = 1'b0;
+  logic [3:0] wake_count = 4'd0;
+  logic       pd, ready;
+  logic [3:0] d;
+  real        vinp, vinn;
+
+  wake_seq sequencer (
+      .seqclk    (seqclk),
+      .rst_n     (rst_n),
+      .en        (en),
+      .wake_count(wake_count),
+      .pd        (pd),
+      .ready     (ready)
+  );
+
+  frameflash_model converter (
+      .vinp(vinp),
+      .vinn(vinn),
+      .clk (clk),
+      .pd  (pd),
+      .d   (d)
+  );
+
+  always #(SEQ_PERIOD / 2) seqclk = ~seqclk;
+
+  initial begin
+    #(SAMPLE_DELAY);
+    forever begin
+      clk = 1'b1;
+      #(SAMPLE_PERIOD / 2);
+      clk = 1'b0;
+      #(SAMPLE_PERIOD / 2);
+    end
+  end
+
+  // MODEL PARAMETERS
+  // The bench reads the file that the model reads, for the model's own thresholds, its bias
+  // settling time and the two delays that the input steps and code reads must clear.
+  real bias_settle;            // ns
+  real aperture;               // ns from the sampling clock's fall to the slices' sample
+  real clk_to_q;               // ns from the sampling clock's fall to a new code
+  real threshold[1:15];        // V of differential input
+
+  task automatic read_model_parameters();
+    string path, line, name;
+    int    file, index;
+    real   value;
+    bit    seen[0:17];
+    if (!$value$plusargs("model_params=%s", path)) $fatal(1, "no +model_params=FILE given");
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot open %s", path);
+    foreach (seen[i]) seen[i] = 0;
+    while ($fgets(line, file)) begin
+      if ($sscanf(line, "%s", name) != 1 || name.substr(0, 0) == "#") continue;
+      if ($sscanf(line, "%s %f", name, value) != 2) $fatal(1, "%s: unreadable line %s", path, line);
+      index = -1;
+      if (name == "bias_settle") index = 0;
+      if (name == "aperture") index = 1;
+      if (name == "clk_to_q") index = 2;
+      for (int k = 1; k <= 15; k++) if (name == $sformatf("threshold_%0d", k)) index = 2 + k;
+      if (index < 0) continue;
+      if (seen[index]) $fatal(1, "%s: %s given twice", path, name);
+      seen[index] = 1;
+      case (index)
+        0: bias_settle = value * 1e9;
+        1: aperture = value * 1e9;
+        2: clk_to_q = value * 1e9;
+        default: threshold[index - 2] = value;
+      endcase
+    end
+    $fclose(file);
+    foreach (seen[i]) if (!seen[i]) $fatal(1, "%s lacks bias_settle, aperture, clk_to_q or a threshold", path);
+    if (aperture >= STEP_DELAY || clk_to_q >= SAMPLE_PERIOD / 2 + READ_DELAY)
+      $fatal(1, "%s: aperture %.3f ns or clk_to_q %.3f ns too long for the input steps and reads",
+             path, aperture, clk_to_q);
+  endtask
+
+  function automatic logic [3:0] ideal_code(input real differential);
+    int code = 0;
+    for (int k = 1; k <= 15; k++) if (differential > threshold[k]) code++;
+    return code[3:0];
+  endfunction
+
+  // INPUT
+  // A staircase with one level a sample, taking every code in turn seven apart (0, 7, 14, 5,
+  // ...), so a code shown one or more samples early or late is wrong. Each level lies a
+  // quarter to three quarters of the way between the model's thresholds around its code,
+  // and each step is a 0.2 ns ramp that starts 0.6 ns after the sampling clock falls, past
+  // the slices' sample, so the model's track path has settled on it by the next one.
+  int steps = 0;
+
+  function automatic real level(input int step);
+    int  code  = (7 * step) % 16;
+    real share = 0.25 + 0.05 * ((5 * step) % 11);
+    real low   = code == 0 ? threshold[1] - OUTER_WIDTH : threshold[code];
+    real high  = code == 15 ? threshold[15] + OUTER_WIDTH : threshold[code + 1];
+    return low + share * (high - low);
+  endfunction
+
+  task automatic set_input(input real differential);
+    vinp = COMMON_MODE + differential / 2.0;
+    vinn = COMMON_MODE - differential / 2.0;
+  endtask
+
+  always @(negedge clk) begin
+    real from, to;
+    #(STEP_DELAY);
+    from = vinp - vinn;
+    to   = level(steps);
+    steps++;
+    for (int point = 1; point <= RAMP_POINTS; point++) begin
+      set_input(from + (to - from) * point / RAMP_POINTS);
+      if (point < RAMP_POINTS) #(STEP_RAMP / RAMP_POINTS);
+    end
+  end
+
+  // CHECKS
+  int checks = 0;
+  int failures = 0;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      if (failures <= 40) $display("%t: FAIL %s", $realtime, what);
+    end
+  endtask
+
+  function automatic bit same_time(input real a, input real b);
+    return (a - b < SAME_TIME) && (b - a < SAME_TIME);
+  endfunction
+
+  // EVENT TIMES
+  real pd_fell = -1.0, pd_rose = -1.0, ready_rose = -1.0, ready_fell = -1.0;
+
+  always @(negedge pd) pd_fell = $realtime;
+  always @(posedge pd) pd_rose = $realtime;
+  always @(posedge ready) ready_rose = $realtime;
+  always @(negedge ready) ready_fell = $realtime;
+
+  // SEQUENCER MONITOR
+  // The outputs move only on a SEQCLK rising edge or at reset, so they are judged at each
+  // falling edge, once every change of the cycle has landed.
+  logic was_ready = 1'b0;
+
+  always @(negedge seqclk) begin
+    check(!(ready === 1'b1 && pd !== 1'b0), "READY high while PD is not low");
+    // $isunknown is applied to each output alone: Icarus 13 finds a known concatenation unknown.
+    check(rst_n !== 1'b1 || !$isunknown(pd) && !$isunknown(ready),
+          $sformatf("PD %b or READY %b unknown out of reset", pd, ready));
+    if (ready === 1'b1 && was_ready !== 1'b1) begin
+      check(same_time(ready_rose - pd_fell, wake_count * SEQ_PERIOD),
+            $sformatf("READY rose %.3f ns after PD fell, WAKE_COUNT %0d", ready_rose - pd_fell,
+                      wake_count));
+      if (wake_count >= RECOMMENDED_COUNT)
+        check(ready_rose - pd_fell >= bias_settle,
+              $sformatf("READY rose %.3f ns after PD fell, before the bias settles (%.1f ns)",
+                        ready_rose - pd_fell, bias_settle));
+    end
+    if (ready === 1'b0 && was_ready === 1'b1)
+      check(same_time(ready_fell, pd_rose),
+            $sformatf("READY fell at %.3f ns, PD rose at %.3f ns", ready_fell, pd_rose));
+    was_ready = ready;
+  end
+
+  // CODES
+  // The code of the sample taken at one falling edge of the sampling clock is on d through
+  // the high phase after the next falling edge, so a read in that phase belongs to the
+  // sample before the latest.
+  real taken[2];               // differential input at the latest falling edge and the one before
+  real taken_at[2];
+  int  codes_checked = 0;
+
+  always @(negedge clk) begin
+    taken[1]    = taken[0];
+    taken_at[1] = taken_at[0];
+    taken[0]    = vinp - vinn;
+    taken_at[0] = $realtime;
+  end
+
+  always @(posedge clk) begin
+    #(READ_DELAY);
+    read_code();
+  end
+
+  task automatic read_code();
+    logic [3:0] expected;
+    if (rst_n !== 1'b1 || pd !== 1'b0 || pd_fell < 0.0) return;
+
+    // The model's codes stay unknown while its bias settles, which shows that the settling
+    // time the bench judges READY against is the one the model runs with.
+    if ($realtime - pd_fell < bias_settle - READ_DELAY)
+      check($isunknown(d), $sformatf("code %b %.1f ns after PD fell, bias still settling", d,
+                                     $realtime - pd_fell));
+
+    // Below the recommended count READY can come before the bias has settled, so codes are
+    // checked there only on samples taken after it.
+    if (ready !== 1'b1) return;
+    if (wake_count < RECOMMENDED_COUNT && taken_at[1] - pd_fell < bias_settle) return;
+    expected = ideal_code(taken[1]);
+    codes_checked++;
+    check(d === expected, $sformatf("code %b after READY, expected %b for %.4f V taken at %.3f ns",
+                                    d, expected, taken[1], taken_at[1]));
+  endtask
+
+  // CASE STEPS
+  task automatic cycles(input int count);
+    repeat (count) @(posedge seqclk);
+  endtask
+
+  // Sets EN at a phase after a SEQCLK rising edge and returns that edge's time.
+  task automatic set_en(input logic level, input real phase, output real seq_rise);
+    @(posedge seqclk);
+    seq_rise = $realtime;
+    #(phase);
+    en = level;
+  endtask
+
+  task automatic power_down(input real phase);
+    real seq_rise;
+    set_en(1'b0, phase, seq_rise);
+    cycles(2);
+    #(SEQ_PERIOD / 2);
+    check(pd === 1'b1 && same_time(pd_rose, seq_rise + 2 * SEQ_PERIOD),
+          $sformatf("PD rose %.3f ns after the edge before EN fell, expected two cycles",
+                    pd_rose - seq_rise));
+    check(ready === 1'b0 && same_time(ready_fell, pd_rose), "READY did not fall with PD");
+    cycles(4);
+  endtask
+
+  // Called half a cycle after PD fell.
+  task automatic wait_ready(input int count);
+    if (count > 0) begin
+      cycles(count);
+      #(SEQ_PERIOD / 2);
+    end
+    check(ready === 1'b1 && same_time(ready_rose, pd_fell + count * SEQ_PERIOD),
+          $sformatf("READY is %b, last rose %.3f ns after PD fell, WAKE_COUNT %0d", ready,
+                    ready_rose - pd_fell, count));
+  endtask
+
+  // Holds EN long enough past the bias settling for codes to be checked below the
+  // recommended count too.
+  task automatic hold_after_ready(input int codes_before);
+    cycles(20);
+    check(ready === 1'b1, "READY fell while EN was high");
+    check(codes_checked - codes_before >= LEAST_CODES,
+          $sformatf("only %0d codes checked in the wake", codes_checked - codes_before));
+  endtask
+
+  // CASES
+  task automatic wake(input int count, input real rise_phase, input real fall_phase);
+    real seq_rise;
+    int  codes_before = codes_checked;
+    wake_count = count;
+    set_en(1'b1, rise_phase, seq_rise);
+    cycles(2);
+    #(SEQ_PERIOD / 2);
+    check(same_time(pd_fell, seq_rise + 2 * SEQ_PERIOD),
+          $sformatf("PD fell %.3f ns after the edge before EN rose, expected two cycles",
+                    pd_fell - seq_rise));
+    wait_ready(count);
+    check(ready_rose - (seq_rise + rise_phase) <= (count + 2) * SEQ_PERIOD,
+          $sformatf("READY %.3f ns after EN rose", ready_rose - (seq_rise + rise_phase)));
+    hold_after_ready(codes_before);
+    power_down(fall_phase);
+  endtask
+
+  // EN low for one SEQCLK cycle, `after` cycles past PD falling, restarts the count.
+  task automatic en_pulse(input int count, input int after);
+    real seq_rise, low_edge;
+    int  codes_before;
+    wake_count = count;
+    set_en(1'b1, 3.3, seq_rise);
+    cycles(2 + after);
+    low_edge = $realtime;
+    #(4.4);
+    check(same_time(pd_fell, seq_rise + 2 * SEQ_PERIOD), "PD did not fall two cycles after EN rose");
+    en = 1'b0;
+    #(SEQ_PERIOD);
+    en = 1'b1;
+    codes_before = codes_checked;
+    cycles(1);
+    #(SEQ_PERIOD / 2);
+    check(pd === 1'b1 && ready === 1'b0 && same_time(pd_rose, low_edge + 2 * SEQ_PERIOD),
+          $sformatf("PD %b, READY %b two cycles after EN fell", pd, ready));
+    cycles(1);
+    #(SEQ_PERIOD / 2);
+    check(pd === 1'b0 && same_time(pd_fell - pd_rose, SEQ_PERIOD),
+          $sformatf("PD high for %.3f ns after one cycle of EN low", pd_fell - pd_rose));
+    wait_ready(count);
+    hold_after_ready(codes_before);
+    power_down(6.1);
+  endtask
+
+  // Reset asserted `after` cycles past PD falling with EN high, then released.
+  task automatic reset_in_wake(input int count, input int after, input real release_phase);
+    real seq_rise, asserted;
+    int  codes_before;
+    wake_count = count;
+    set_en(1'b1, 8.2, seq_rise);
+    cycles(2 + after);
+    #(2.9);
+    rst_n = 1'b0;
+    asserted = $realtime;
+    #(0.1);
+    check(pd === 1'b1 && ready === 1'b0 && same_time(pd_rose, asserted),
+          "PD not high or READY not low at once in reset");
+    cycles(3);
+    seq_rise = $realtime;
+    #(release_phase);
+    rst_n = 1'b1;
+    codes_before = codes_checked;
+    cycles(2);
+    #(SEQ_PERIOD / 2);
+    check(same_time(pd_fell, seq_rise + 2 * SEQ_PERIOD),
+          $sformatf("PD fell %.3f ns after the edge before reset release, expected two cycles",
+                    pd_fell - seq_rise));
+    wait_ready(count);
+    hold_after_ready(codes_before);
+    power_down(1.7);
+  endtask
+
+  // SEQUENCE
+  int  counts[4] = '{0, 1, 13, 15};
+  real phases[5] = '{0.001, 2.6, 5.1, 7.5, 9.999};  // ns after a SEQCLK rising edge
+
+  initial begin
+    $timeformat(-9, 3, " ns", 0);
+    read_model_parameters();
+    set_input(level(0));
+    rst_n = 1'b0;
+    cycles(3);
+    #(3.3);
+    rst_n = 1'b1;
+    cycles(4);
+
+    foreach (counts[c])
+      foreach (phases[p]) wake(counts[c], phases[p], phases[4-p]);
+
+    en_pulse(13, 6);
+    en_pulse(13, 12);
+    en_pulse(15, 14);
+    en_pulse(13, 0);
+    en_pulse(1, 6);
+    en_pulse(0, 6);
+
+    reset_in_wake(13, 6, 4.2);
+    reset_in_wake(13, 20, 0.7);
+    reset_in_wake(0, 3, 9.3);
+    reset_in_wake(15, 1, 5.6);
+
+    $display("seq.codes_checked = %0d", codes_checked);
+    $display("seq.failures = %0d", failures);
+    $display("seq.checks = %0d", checks);
+    $finish;
+  end
+
+  // Every case above ends well within this, so passing it means a case is stuck.
+  initial begin
+    #(40000.0);
+    $fatal(1, "the sequence did not end within 40 us");
+  end
+
+endmodule

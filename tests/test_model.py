@@ -1,0 +1,362 @@
+import pathlib
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from python import adc, model, model_fit, post
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LSB = 1.0 / 16
+IDEAL = np.arange(-7, 8) * LSB
+
+
+# FILES
+
+def test_printed_values_are_read(tmp_path):
+    (tmp_path / "s.txt").write_text("rate = 5.0000000000e+08\nsweep = 6.0e-09\n\n")
+    assert model_fit.read_printed(tmp_path / "s.txt") == {"rate": 5e8, "sweep": 6e-9}
+
+
+def test_garbled_or_missing_printed_values_fail(tmp_path):
+    (tmp_path / "s.txt").write_text("rate 5e8\n")
+    with pytest.raises(ValueError):
+        model_fit.read_printed(tmp_path / "s.txt")
+    with pytest.raises(FileNotFoundError):
+        model_fit.read_printed(tmp_path / "none.txt")
+
+
+def test_columns_must_match_their_header(tmp_path):
+    (tmp_path / "w.txt").write_text("time a b\n0 1 2\n1 3\n2 5 6\n")
+    with pytest.raises(ValueError):
+        model_fit.read_columns(tmp_path / "w.txt", 2)
+    (tmp_path / "w.txt").write_text("time a b\n0 1 2\n1 3 4\n2 5 6\n")
+    with pytest.raises(ValueError):
+        model_fit.read_columns(tmp_path / "w.txt", 3)
+
+
+# STATIC TRANSFER
+
+def triangle(lag=0.2e-9, thresholds=IDEAL, gain=4.0, swing=0.3):
+    """A triangle from -0.56 V to 0.56 V and back over 24 ns, and slice outputs that clip
+    gain (v - threshold) at swing, delayed by `lag`."""
+    time = np.linspace(0, 24e-9, 24001)
+    level = np.interp(time, [0, 12e-9, 24e-9], [-0.56, 0.56, -0.56])
+    late = np.interp(time - lag, [0, 12e-9, 24e-9], [-0.56, 0.56, -0.56])
+    outputs = np.clip(gain * (late[:, None] - thresholds[None, :]), -swing, swing)
+    return time, level, outputs
+
+
+def test_thresholds_of_a_known_triangle():
+    thresholds = IDEAL + np.linspace(-4e-3, 3e-3, 15)
+    time, level, outputs = triangle(thresholds=thresholds)
+    found, lag = model_fit.thresholds(time, level, outputs, (0, 12e-9), (12e-9, 24e-9))
+    assert found == pytest.approx(thresholds, abs=2e-5)
+    assert lag == pytest.approx(np.full(15, 0.2e-9 * 1.12 / 12e-9), rel=1e-3)
+
+
+def test_an_inverted_output_fails():
+    time, level, outputs = triangle()
+    with pytest.raises(ValueError):
+        model_fit.thresholds(time, level, -outputs, (0, 12e-9), (12e-9, 24e-9))
+
+
+def test_gains_and_limits_of_known_curves():
+    time, level, preamp = triangle(gain=2.5, swing=0.6)
+    latch = np.clip(1.4 * preamp, -0.3, 0.3)
+    gains = model_fit.transfer(time, level, preamp, latch, IDEAL, (0, 12e-9), (12e-9, 24e-9))
+    assert gains["preamp_gain"] == pytest.approx(2.5, rel=1e-3)
+    assert gains["track_gain"] == pytest.approx(1.4, rel=1e-3)
+    assert gains["preamp_limit"] == pytest.approx(0.6, rel=1e-3)
+    assert gains["swing"] == pytest.approx(0.3, rel=1e-3)
+
+
+# TRACK PATH
+
+GAINS = {"preamp_gain": 2.6, "preamp_limit": 0.6, "track_gain": 1.3, "swing": 0.3}
+
+
+def test_track_poles_of_a_known_chain():
+    time = np.arange(0, 8.3e-9, 1e-12)
+    level = -0.49 * np.cos(2 * np.pi * 242.1875e6 * time)
+    preamp, latch = model_fit.track_chain(time, level, IDEAL, GAINS, [0.22e-9], [0.12e-9])
+    poles = model_fit.track_poles(time, level, preamp[0], latch[0], IDEAL, GAINS, 0, 2e-9, 8.3e-9)
+    assert poles["preamp_tau"] == pytest.approx(0.22e-9, rel=0.03)
+    assert poles["track_tau"] == pytest.approx(0.12e-9, rel=0.03)
+    assert poles["track_rms"] < 1e-12
+
+
+def test_pairing_of_crossings_penalises_a_missing_one():
+    measured = [np.array([1e-9, 3e-9])]
+    assert model_fit.timing_error([np.array([1.01e-9, 3.03e-9])], measured) == pytest.approx(np.sqrt(5e-22), rel=1e-6)
+    assert model_fit.timing_error([np.array([3.03e-9, 1.01e-9])], measured) == pytest.approx(np.sqrt(5e-22), rel=1e-6)
+    assert model_fit.timing_error([np.array([1e-9])], measured, reach=0.5e-9) == pytest.approx(np.sqrt(0.125e-18))
+
+
+def test_pole_search_finds_the_minimum_and_refuses_an_edge():
+    tau, error = model_fit.fit_pole(lambda c: (np.log(c / 0.3e-9)) ** 2, 10e-12, 2e-9)
+    assert tau == pytest.approx(0.3e-9, rel=0.01)
+    with pytest.raises(ValueError):
+        model_fit.fit_pole(lambda c: c, 10e-12, 2e-9)
+
+
+def test_source_pole_of_a_known_filter():
+    step = 0.5e-12
+    time = np.arange(0, 4e-9, step)
+    source = 0.49 * np.sin(2 * np.pi * 242e6 * time)
+    pin = np.empty_like(source)
+    value = 0.0
+    for index, s in enumerate(source):
+        value = s + (value - s) * np.exp(-step / 50e-12)
+        pin[index] = value
+    assert model_fit.source_pole(time, source, pin, 0, 1e-9, 4e-9) == pytest.approx(50e-12, rel=0.02)
+
+
+# CLOCKED SAMPLES
+
+def clocks(delays, period=2e-9):
+    """A pin clock falling at (n + 0.5) periods and a slice clock `delays[n]` later."""
+    time = np.arange(0, (len(delays) + 1) * period, 1e-12)
+    edges = (np.arange(len(delays)) + 0.5) * period
+    clock = np.where((time % period) < period / 2, 0.3, -0.3)
+    late = np.concatenate([[0], edges + np.asarray(delays), [np.inf]])
+    index = np.searchsorted(late, time, side="right") - 1
+    slice_clock = np.where(index % 2 == 0, 0.3, -0.3)
+    return time, clock, slice_clock
+
+
+def test_clock_delay_of_a_known_delay():
+    time = np.arange(0, 12e-9, 1e-12)
+    clock = 0.3 * np.cos(2 * np.pi * 500e6 * time)
+    late = 0.3 * np.cos(2 * np.pi * 500e6 * (time - 0.3e-9))
+    assert model_fit.clock_delay(time, clock, late, 0) == pytest.approx(0.3e-9, abs=1e-13)
+    with pytest.raises(ValueError):
+        model_fit.clock_delay(time, clock, -late, 0)
+
+
+@pytest.mark.parametrize("order", [(0.40e-9, 0.45e-9), (0.45e-9, 0.40e-9)])
+def test_clock_to_output_takes_the_latest_edge(order):
+    time = np.arange(0, 10e-9, 1e-12)
+    clock = 0.3 * np.cos(2 * np.pi * 500e6 * time)
+    edges = adc.crossings(time, clock, rising=False)
+    flips = [edges[2] + order[0], edges[3] + order[1]]
+    bit = np.where((time > flips[0]) & (time < flips[1]), 0.3, -0.3)
+    bits = np.column_stack([bit, -bit, bit, bit])
+    assert model_fit.clock_to_output(time, clock, bits, 0) == pytest.approx(0.45e-9, abs=2e-12)
+
+
+def test_clock_to_output_needs_two_changes():
+    time = np.arange(0, 10e-9, 1e-12)
+    clock = 0.3 * np.cos(2 * np.pi * 500e6 * time)
+    with pytest.raises(ValueError):
+        model_fit.clock_to_output(time, clock, np.full((time.size, 4), 0.3), 0)
+
+
+def test_regeneration_of_a_known_exponential():
+    time = np.arange(0, 1e-9, 1e-13)
+    latch = -np.where(time < 0.3e-9, 5e-3 - 4e-3 * time / 0.3e-9, 1e-3 * np.exp((time - 0.3e-9) / 90e-12))
+    assert model_fit.regeneration(time, latch, 0.25e-9, 1e-9, 0.01, 0.06) == pytest.approx(90e-12, rel=1e-3)
+    with pytest.raises(ValueError):
+        model_fit.regeneration(time, latch - 0.02, 0.25e-9, 1e-9, 0.01, 0.06)
+
+
+def test_settling_of_a_known_exponential():
+    time = np.arange(0, 300e-9, 0.1e-9)
+    signal = np.where(time < 20e-9, 0, 0.7 * (1 - np.exp(-(time - 20e-9) / 10e-9)))
+    assert model_fit.settling(time, signal, 20e-9) == pytest.approx(10e-9 * np.log(100), abs=0.2e-9)
+    with pytest.raises(ValueError):
+        model_fit.settling(time[:500], signal[:500], 20e-9)
+
+
+def test_clocked_counts_take_the_input_at_the_aperture():
+    """With fast poles the model's count is the ideal code of the input `aperture` after
+    each falling edge; a ramp makes the count move with the aperture, the right way."""
+    step = 1e-12
+    time = np.arange(0, 8e-9, step)
+    level = 0.5 * (time - 4e-9) / 4e-9  # 0.125 V/ns from -0.5 V
+    falls = np.array([1.025e-9, 3.025e-9, 5.025e-9, 7.025e-9])
+    rises = falls - 1e-9
+    gains = {"preamp_gain": 50.0, "preamp_limit": 1.0, "track_gain": 10.0, "swing": 0.3}
+    poles = {"preamp_tau": 1e-12, "track_tau": 1e-12}
+    apertures = np.array([0.1e-9, 0.6e-9])
+    counts = model_fit.clocked_counts(time, level, IDEAL, gains, poles, falls, rises, apertures)
+    for e, edge in enumerate(falls):
+        for a, aperture in enumerate(apertures):
+            value = 0.5 * (edge + aperture - 4e-9) / 4e-9
+            assert counts[e, a] == np.searchsorted(IDEAL, value, side="right")
+    assert np.all(counts[:, 1] >= counts[:, 0])
+
+
+def test_sampling_instant_is_the_middle_of_the_best_run():
+    apertures = np.arange(10) * 1e-12
+    counts = np.array([[1, 1, 2, 2, 2, 2, 3, 3, 3, 3], [5, 5, 5, 5, 6, 6, 6, 6, 7, 7]])
+    assert model_fit.sampling_instant(counts, [2, 6], apertures) == (pytest.approx(4.5e-12), 0)
+    assert model_fit.sampling_instant(counts[::-1], [6, 2], apertures) == (pytest.approx(4.5e-12), 0)
+    with pytest.raises(ValueError):
+        model_fit.sampling_instant(counts, [1, 5], apertures)
+
+
+def test_thermometer_counts_read_the_signs_after_each_edge():
+    time = np.arange(0, 4e-9, 1e-12)
+    outputs = np.where(time[:, None] < 2e-9, IDEAL[None, :] < -0.1, IDEAL[None, :] < 0.2) * 0.6 - 0.3
+    assert model_fit.thermometer_counts(time, outputs, [0.5e-9, 2.5e-9], 0.6e-9).tolist() == [6, 11]
+
+
+# RECORDS
+
+def write_record(path, codes, warm=2):
+    lines = [f"{n} {0.01 * n:.9e} {'xxxx' if n < warm else format(c, '04b')}" for n, c in enumerate(codes)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_record_codes_follow_the_latency(tmp_path):
+    write_record(tmp_path / "r.txt", [0, 0, 3, 5, 7, 9, 11, 13])
+    with open(tmp_path / "r.txt", "a") as out:
+        out.write("# decisions late 2 wrong 1\n")
+    assert model.read_decisions(tmp_path / "r.txt") == (2, 1)
+    levels, codes = model.read_record(tmp_path / "r.txt", 2, 4)
+    assert codes.tolist() == [7, 9, 11, 13][:4]
+    assert levels == pytest.approx([0.02, 0.03, 0.04, 0.05])
+    assert post.LATENCY == 2
+
+
+def test_unknown_or_short_records_fail(tmp_path):
+    write_record(tmp_path / "r.txt", [0, 0, 3, 5, 7, 9], warm=4)
+    with pytest.raises(ValueError):
+        model.read_record(tmp_path / "r.txt", 1, 3)
+    write_record(tmp_path / "r.txt", [0, 0, 3, 5, 7, 9])
+    with pytest.raises(ValueError):
+        model.read_record(tmp_path / "r.txt", 2, 4)
+    with pytest.raises(ValueError):
+        model.read_decisions(tmp_path / "r.txt")
+
+
+def test_ramp_linearity_sees_a_late_transition():
+    step = model.RAMP["step"]
+    levels = model.RAMP["start"] + step * (np.arange(model.RAMP["steps"]) + 0.5)
+    codes = np.searchsorted(IDEAL, levels, side="right")
+    assert model.ramp_linearity(levels, codes) == pytest.approx((0, 0, 0), abs=1e-9)
+    moved = IDEAL.copy()
+    moved[4] += 0.25 * LSB
+    dnl, inl, missing = model.ramp_linearity(levels, np.searchsorted(moved, levels, side="right"))
+    assert inl == pytest.approx(0.25, abs=1 / 64)
+    assert abs(dnl) == pytest.approx(0.25, abs=1 / 64)
+    assert missing == 0
+
+
+def test_decks_need_both_markers(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n.include SIGNOFF_HEADER\n")
+    with pytest.raises(ValueError):
+        model.render(tmp_path / "deck.sp", tmp_path, "h.spice", "n.spice")
+
+
+# THE MODEL IN ICARUS
+
+def parameters(**changes):
+    values = {f"threshold_{k}": (k - 8) * LSB for k in range(1, 16)}
+    values.update(preamp_gain=100.0, preamp_limit=1.0, preamp_tau=1e-13, track_gain=10.0, swing=0.3,
+                  track_tau=1e-13, aperture=100e-12, regen_tau=50e-12, resolve_v=0.15, clk_to_q=300e-12,
+                  bias_settle=50e-9)
+    values.update(changes)
+    return values
+
+
+def compile_bench(tmp_path, bench=ROOT / "benches/model/model_tb.sv"):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    program = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(bench), str(ROOT / "rtl/frameflash_model.sv")],
+                   check=True, capture_output=True)
+    return program
+
+
+def write_parameters(path, values, extra=""):
+    path.write_text("# test parameters\n" + "".join(f"{k} {v!r}\n" for k, v in values.items()) + extra)
+    return path
+
+
+SINE = ["+record=sine", "+rate=500e6", "+source_tau=1e-13", "+warm=8", "+count=64", "+cycles=31",
+        "+amplitude=0.49", "+phase_deg=17"]
+
+
+def run_model(program, path, out, settings=SINE):
+    return subprocess.run(["vvp", "-n", str(program), f"+model_params={path}", f"+out={out}", *settings],
+                          capture_output=True, text=True)
+
+
+def test_ideal_model_quantises_the_input_at_its_sampling_instant(tmp_path):
+    program = compile_bench(tmp_path)
+    result = run_model(program, write_parameters(tmp_path / "p.txt", parameters()), tmp_path / "out.txt")
+    assert result.returncode == 0, result.stdout + result.stderr
+    _, codes = model.read_record(tmp_path / "out.txt", 8, 64)
+    # Samples are taken 100 ps after each clock crossing, at (n + 0.5) periods + 25 ps.
+    instants = (np.arange(8, 72) + 0.5) * 2e-9 + 25e-12 + 100e-12
+    source = 0.49 * np.sin(2 * np.pi * 31 / 64 * 500e6 * instants + np.radians(17))
+    expected = np.searchsorted(IDEAL, source, side="right")
+    assert codes.tolist() == expected.tolist()
+    assert adc.enob(codes, 31) == pytest.approx(adc.enob(expected, 31), abs=1e-12)
+    assert 3.9 < adc.enob(codes, 31) < 4.2
+
+
+def test_thresholds_from_the_file_move_the_codes(tmp_path):
+    program = compile_bench(tmp_path)
+    path = write_parameters(tmp_path / "p.txt", parameters(threshold_13=6 * LSB))
+    assert run_model(program, path, tmp_path / "out.txt").returncode == 0
+    _, codes = model.read_record(tmp_path / "out.txt", 8, 64)
+    assert 12 in codes.tolist() and 13 not in codes.tolist()
+
+
+@pytest.mark.parametrize("line", ["swing 0.3x", "swing 0.3 0.4", "swingg 0.3", "swing", "swing 0.3\nswing 0.3"])
+def test_a_garbled_parameter_file_stops_the_model(tmp_path, line):
+    program = compile_bench(tmp_path)
+    values = parameters()
+    del values["swing"]
+    path = write_parameters(tmp_path / "p.txt", values, line + "\n")
+    assert run_model(program, path, tmp_path / "out.txt").returncode != 0
+
+
+def test_a_missing_parameter_file_stops_the_model(tmp_path):
+    program = compile_bench(tmp_path)
+    assert run_model(program, tmp_path / "none.txt", tmp_path / "out.txt").returncode != 0
+
+
+def test_codes_are_unknown_in_power_down_and_while_the_bias_settles(tmp_path):
+    program = compile_bench(tmp_path, ROOT / "tests/cases/model_power_down_tb.sv")
+    result = run_model(program, write_parameters(tmp_path / "p.txt", parameters()), tmp_path / "out.txt", [])
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = [line.split() for line in (tmp_path / "out.txt").read_text().splitlines()]
+    # PD falls at 41 ns and the bias settles 50 ns later, so the first valid sample is taken
+    # at 91.1 ns and read before the second edge after it.
+    assert len(rows) == 80
+    for time, pd, code in rows:
+        if float(time) < 94:
+            assert code == "xxxx", (time, pd, code)
+        else:
+            assert code == "1001", (time, pd, code)
+
+
+def test_a_bubble_takes_the_encoder_equations_answer(tmp_path):
+    # Slice 9 flips below slice 8, so between them slices 1 to 7 and 9 are high: Gray 0101,
+    # binary 0110.
+    program = compile_bench(tmp_path)
+    path = write_parameters(tmp_path / "p.txt", parameters(threshold_9=-0.5 * LSB))
+    settings = ["+record=ramp", "+rate=500e6", "+source_tau=1e-13", "+warm=8", "+steps=128",
+                f"+start={-LSB}", f"+step={LSB / 64}"]
+    assert run_model(program, path, tmp_path / "out.txt", settings).returncode == 0
+    levels, codes = model.read_record(tmp_path / "out.txt", 8, 128)
+    assert set(codes[(levels > -0.5 * LSB) & (levels < 0)].tolist()) == {6}
+    assert set(codes[levels < -0.5 * LSB].tolist()) == {7}
+    assert set(codes[levels > 0].tolist()) == {9}
+
+
+def test_a_sample_on_a_threshold_is_a_wrong_decision(tmp_path):
+    # The ramp's levels lie half a step off the thresholds, so a threshold moved by half a
+    # step puts samples exactly on it: L1 starts from nothing and never resolves.
+    program = compile_bench(tmp_path)
+    step = LSB / 64
+    path = write_parameters(tmp_path / "p.txt", parameters(threshold_8=0.5 * step))
+    settings = ["+record=ramp", "+rate=500e6", "+source_tau=1e-13", "+warm=8", "+steps=16",
+                f"+start={-8 * step}", f"+step={step}"]
+    assert run_model(program, path, tmp_path / "out.txt", settings).returncode == 0
+    assert model.read_decisions(tmp_path / "out.txt") == (0, 1)
