@@ -218,13 +218,37 @@ Spectrum
 
 .. image:: spectrum_tt.png
 
-The 64-sample record of the near-Nyquist sine at tt (transistors).
+The 64-sample record of the near-Nyquist sine at tt (transistors, extracted slice), and the
+model's 4096-sample record of the same frequency (1983 cycles) at tt.
+
+.. image:: transfer_tt.png
+
+The transfer curve, INL and DNL of the eighth-LSB ramp at tt (transistors, extracted slice)
+and of the model's 1/64-LSB ramp at tt. The model's ramp gives DNL and INL within 0.031 LSB
+at every corner (model bench, signoff sim at each corner).
 
 Using the model
 ---------------
 
-The real-number model, rtl/frameflash_model.sv, is written to sit beside wake_seq in a
-SystemVerilog testbench as the two sit on the chip.
+The real-number model, rtl/frameflash_model.sv, sits beside wake_seq in a SystemVerilog
+testbench as the two sit on the chip (the README shows the instances). Its equations:
+
+- the differential input passes the preamplifier and L1 while the clock is high, each a
+  clipped stage with its own pole (preamplifier gain about 2.6 and 210 to 280 ps, L1 about
+  1.3 and 110 to 150 ps over the corners);
+- each slice samples a fixed aperture after the clock falls and compares with its own
+  threshold, taken from the transistor ladder and slices at the same corner;
+- L1 regenerates with its time constant (80 to 150 ps) and must reach its decision level in
+  the half period it has; a decision that does not is late or wrong, as on transistors;
+- the thermometer code passes the XOR encoder's Gray and binary equations with its ranks, so
+  a single bubble gives the transistor encoder's answer; the code is out 1.5 periods after
+  sampling;
+- after PD falls the codes are unknown until the bias settling time of that corner.
+
+Parameters: ``+model_params=FILE`` (the file that the ``model`` bench writes at each corner;
+without it the typical figures), and ``+offset_sigma=VOLTS +seed=N`` for random slice offsets,
+off by default. The model's figures at each corner, and the ENOB over 100 draws of 10 mV
+offsets, are in the characteristics table and in the model bench's output (``make model``).
 
 Layout
 ------

@@ -375,6 +375,55 @@ Cause
 Fix
    The flow bench prints setup_slack_ns, hold_slack_ns and violations.
 
+Model thresholds from a DC sweep
+--------------------------------
+
+Symptom
+   A .dc sweep of the slices on the ladder ran over 10 minutes, every point needing gmin and
+   source stepping.
+Cause
+   L2 and the encoder's latches sit at their metastable balance in DC.
+Fix
+   A slow triangle transient with L1 tracking; each threshold is the mean of the up and down
+   crossings, which cancels the lag (6 and 8 ns legs agree within 0.1 mV).
+
+Model aperture
+--------------
+
+Symptom
+   With the slices sampling at the CKS crossing the model's ENOB was close (3.88 at tt) but
+   46 of 64 codes differed from the transistors'.
+Cause
+   Near Nyquist the decisions still follow the input about 90 ps after CKS crosses.
+Fix
+   The aperture comes from four staggered ramps at the sine's steepest slope, fitted on the
+   model's own equations (389 ps from the clock pins' fall at tt); 60 of 64 codes now match.
+   One first-order track filter fitted the crossing times badly (74 ps rms), so the
+   preamplifier and L1 are each a clipped stage with its own pole (6 to 11 ps rms).
+
+Swapped-tap fault that the encoder hides
+----------------------------------------
+
+Symptom
+   Swapping adjacent taps brought the model's ENOB at tt only to 3.41 to 3.63, and swapping
+   Tk with T16-k did not move it.
+Cause
+   Each slice compares VINP with tap k and VINN with tap 16-k, so the symmetric swap only
+   exchanges which pair carries which tap; adjacent taps make a bubble of one LSB's width.
+Fix
+   The planted slip writes T11 and T13 in descending order in the ladder's port list; the
+   model's ENOB falls to 3.0 to 3.1 at every corner.
+
+Icarus traps in the sequencer bench
+-----------------------------------
+
+- ``$isunknown({pd, ready})`` returned 1 with both bits known; each signal is tested alone.
+- ``logic rst_n = 1'b0`` gives no falling edge, so the asynchronous reset never acted; RST_N is
+  driven low from the initial block through three SEQCLK edges.
+- Verilator's ``$sscanf`` returns -1 on a partial read and Icarus lacks several
+  SystemVerilog string features, so the model reads its parameter file character by
+  character.
+
 Simulator traps
 ---------------
 

@@ -57,7 +57,9 @@ netlist in all fifteen positions; the other blocks are schematics.
      - project rows bias_settle (startup bench, every tail gate on VBN) and bias_settle_core
        (wake bench, the converter's own VBN net with the clock running). wake bench at every
        corner with WAKE_COUNT 13 and EN 0.3 ns after a SEQCLK edge. The sequencer bench at
-       WAKE_COUNT 0, 1, 13 and 15 is not written yet (pending, seq-bench).
+       WAKE_COUNT 0, 1, 13 and 15 (seq, around the model) checks READY's timing, restarts
+       and the model's codes, and holds READY after the slowest corner's bias settling at
+       the count of 13.
    * - R5
      - L1 and L2 on separate clock lines race at the rising edge, and L2 latches the next
        sample with a near-Nyquist input.
@@ -165,11 +167,15 @@ of wall time and 26 CPU-minutes for this study and ``make ramp-cm`` together).
 Bench times
 -----------
 
-The whole run of CI on 8 cores took 20.0 minutes of wall time and 126 CPU-minutes (first
-cut: 10.4 and 75). That is over the 120 CPU-minutes aimed at, so that a 2-core machine
-finishes well inside CI's limit; a 2-core run would take about 65 minutes. The times below are
-the wall time of one run of each bench, from its deck being written to its log being closed.
-They were taken while a four-ramp study ran beside CI, so they include waits for a shared core.
+The whole run of CI on 8 cores, on the commit that added the model and the sequencer's bench,
+took 8.9 minutes of wall time and 56.0 CPU-minutes (user and system; first cut: 10.4 and 75;
+before the extracted slice, with the schematic slice: 20.0 and 126). A 2-core machine would
+take about 28 minutes. Three changes made the room: ngspice's KLU solver (a third off every
+run), the slice's extracted fingers written as one instance each (python/pex_merge.py), and a
+60 ps step cap in the converter benches in place of an output step that capped every step at
+10 to 17 ps (design notes). The times below are the wall time of each run in that CI run of
+signoff/frameflash.toml, from its deck or command being written to its log being closed, with
+eight runs sharing the cores.
 
 .. list-table::
    :header-rows: 1
@@ -179,41 +185,49 @@ They were taken while a four-ramp study ran beside CI, so they include waits for
      - Time a run
    * - ramp
      - 4 corners
-     - 408 to 445 s
-   * - sine
-     - tt
-     - 375 s
+     - 79 to 85 s
    * - wake
      - 4 corners
-     - 316 to 330 s
+     - 73 to 87 s
    * - ramp1g
      - tt
-     - 181 s
-   * - offset
-     - 30 samples at 4 corners
-     - 14 s (median), 39 s at most
+     - 53 s
+   * - sine
+     - tt
+     - 48 s
    * - clocks
-     - 4 corners, and 5 crossings
-     - 83 to 133 s
+     - 4 corners
+     - 46 to 51 s
+   * - model
+     - 4 corners
+     - 36 to 48 s
+   * - encoder
+     - 4 corners
+     - 35 to 43 s
+   * - startup
+     - 4 corners
+     - 24 to 25 s
+   * - swing
+     - 4 corners
+     - 21 to 26 s
    * - pd
      - 4 corners
-     - 81 to 101 s
-   * - swing
-     - 4 corners, 4 more under the planted fault, and 5 crossings
-     - 28 to 97 s
-   * - encoder
-     - 4 corners and 5 crossings
-     - 42 to 74 s
-   * - startup
-     - 4 corners and 5 crossings
-     - 32 to 64 s
+     - 12 to 15 s
+   * - offset
+     - 30 samples at 4 corners
+     - 4 to 9 s
    * - swing_mismatch
      - 30 samples at tt and ss_cold
-     - 3 s (median)
+     - 1 to 3 s
+   * - flow
+     - once
+     - 61 s
+   * - seq, seqreset
+     - once
+     - 6 s, 1 s
    * - stability
-     - 4 corners and 5 crossings
-     - 1 to 6 s
+     - 4 corners
+     - 1 to 2 s
 
-The ramp, sine and wake runs exceed the 5 minutes a full-converter run that the CPU budget
-allows, under the load described. The extracted slice would multiply them by 4 to over 7
-(design notes), which is why it is not yet in the converter's runs.
+The three planted faults took 93 s together, and signoff/crossings.toml and
+signoff/slice.toml ran in the same CI after them.

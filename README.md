@@ -31,7 +31,7 @@ runs at the replica's VDS, and the tails' output conductance does not move the s
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/frameflash.toml` of CI on commit
-"CKS followers of 30 units for the wider clock pairs", which writes
+"Real-number model with its block-bench command and the swapped-tap fault", which writes
 `build/signoff/frameflash/report.json`. In every run the drawn slice's extracted netlist fills
 all fifteen positions (see Slice layout); the ladder, bias, clock buffer and encoder are
 simulated from their schematics with estimated wire loads. Mismatch rows use 30 fixed-seed
@@ -52,6 +52,10 @@ ff_hot (1.98 V, 125 C).
 | READY after EN, WAKE_COUNT 13 | at most 200 ns | 151.1 | ss_cold |
 | code error after READY | at most 1 LSB | 1 | tt |
 | codes missing at 1 GS/s (stretch) | 0 | 0 | tt only |
+| model ENOB, same sine record | at least 3.4 bit (3.7 stretch) | 3.87 to 4.00 | ss_hot |
+| model ENOB against the transistors' at tt | within 0.3 bit | 0.072 | tt only |
+| sequencer bench failures, reset test unknown outputs | 0, 0 | 0 of 7369 checks, 0 | none |
+| sequencer setup and hold slack, violations | at least 0 ns, 0 | 4.114 and 0.114 ns, 0 | slow, fast |
 
 The code errors of 1 LSB after READY are decisions on samples close to a threshold at the
 peaks of the test sine. The project holds further rows of its own, all met in the same run:
@@ -78,8 +82,17 @@ The input common-mode range over which every transition of the eighth-LSB ramp s
 ramp under mismatch (`make ramp-mismatch`, extracted slice, tt) shows every code in every seed,
 with the worst transition 0.125 LSB in nine seeds and 0.25 LSB in one.
 
-The model, the sequencer's bench, reset test and flow are not built yet. `signoff/pending` lists
-every open row and part with its reason.
+The real-number model (rtl/frameflash_model.sv) takes its fifteen thresholds, track path, L1
+regeneration, clock-to-output delay and bias settling from block benches of the extracted
+slices on the real ladder and of the bias block at the same corner (the `model` bench,
+python/model.py). In the same CI run it gives 4.00 bit at tt on the sine bench's record
+against the transistors' 3.93 (goal enob_agreement at most 0.3, 0.072), and
+3.87 to 4.00 bit over the four corners. Two swapped ladder taps (a planted
+fault) bring it to about 3.0 bit. The sequencer's self-checking bench around the model
+(rtl/tb_wake_seq.sv, Icarus) makes 7369 checks with no failure, its reset test leaves no
+unknown output, and the routed sequencer keeps 4.114 ns of setup and 0.114 ns of hold slack at the
+kit's slow and fast corners with a 5 % derate, with no routing, antenna or unrouted violation
+(`flow/run.sh`). The datasheet is doc/datasheet.rst.
 
 ![Ramp at tt](doc/ramp_tt.png)
 
@@ -123,13 +136,35 @@ The last line of `signoff run` gives the verdict, and only `SIGNOFF PASS` is sig
 ```
 make demo    # the whole converter at tt on a built-in ramp: prints codes, writes build/demo.png
 make test    # Python packages, the sequencer library for d_cosim, and the Python tests
+make model   # the model bench at tt (block benches, parameters, the model's records)
+make datasheet  # the datasheet's table and plots, from the last whole signoff run
 ```
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test`, draws and
 extracts the slice (`make pex`), runs `signoff run` on every configuration in `signoff/` and prints
-`signoff/pending`. On 8 cores, on commit "CKS followers of 30 units for the wider clock pairs",
-it took 14.8 minutes of wall time and 106.7 CPU-minutes, within the 120 aimed at; the benches'
-step cap was lifted after that run (see the design review's bench times).
+`signoff/pending`, which is empty: all three configurations end in SIGNOFF PASS. On 8 cores, on
+the commit named under Results, it took 8.9 minutes of wall time and 56.0 CPU-minutes, within
+the 30 minutes and 120 CPU-minutes aimed at (bench times in the design review).
+
+## The model in a system testbench
+
+rtl/frameflash_model.sv has the core's pins: VINP and VINN as reals, the sampling clock, PD
+and the four output bits. Put it beside wake_seq as on the chip, with wake_seq's PD on the
+model's PD:
+
+```systemverilog
+real vinp, vinn;
+logic clk, seqclk, rst_n, en, pd, ready;
+logic [3:0] code;
+wake_seq        u_seq (.seqclk, .rst_n, .en, .wake_count(4'd13), .pd, .ready);
+frameflash_model u_adc (.vinp, .vinn, .clk, .pd, .d(code));
+```
+
+With no plusarg it runs with the typical figures of the model bench; `+model_params=FILE`
+takes a corner's parameters (the `model_params.txt` that the model bench writes in its run
+folder), and `+offset_sigma=0.01 +seed=N` draws random slice offsets. Codes are 4'bx (0 in
+Verilator) until the bias has settled after PD falls, and follow the sample 1.5 clock periods
+later. It runs in Icarus (`iverilog -g2012`) and Verilator.
 
 ## Pins
 
@@ -152,11 +187,12 @@ step cap was lifted after that run (see the design review's bench times).
 | Folder | Contents |
 |---|---|
 | spice/ | leaf cells ladder, slice, encoder, clkbuf, bias; parents frameflash_core and frameflash |
-| rtl/ | wake_seq and its d_cosim wrapper |
-| benches/ | ngspice decks, one a bench |
+| rtl/ | wake_seq, its d_cosim wrapper, the real-number model, the sequencer's bench and reset test |
+| benches/ | ngspice decks, one a bench; benches/model holds the model bench's deck templates |
 | layout/ | the slice's Magic script and the script that draws its picture |
 | python/ | codes, DNL, INL and ENOB, the benches' post scripts and the studies' summaries |
 | studies/ | the configuration of the studies outside CI (ramp at other common modes, with mismatch, at the crossings) |
 | signoff/ | the configurations (converter, crossings, slice), the locked limits and the pending list |
-| tests/ | Python tests and planted faults |
+| tests/ | Python tests, their inputs (tests/cases) and planted faults |
+| flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
 | doc/ | design review, design notes and plots |
