@@ -347,7 +347,7 @@ Fix
    current for 25 % more load, at the same density and level. Bit 0 now reads at least
    157 mV at the same instant and every code is present at 1 GS/s (``signoff sim`` ramp1g,
    tt). The CKE lead grew to 23.2 ps at tt, because the wider followers load the slice line
-   stage; the lead shortens no hold path, and the row that bounds CKE's lag holds.
+   stage; CKE coming earlier shortens no hold path, and the row that bounds CKE's lag holds.
 
 Sequencer flow corners
 ----------------------
