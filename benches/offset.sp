@@ -1,4 +1,4 @@
-slice 8 offset, threshold search on one staircase transient
+offsets of slices 1, 8 and 15, threshold search on one staircase transient
 
 .param period=2n edge=50p
 .param settle=10 levels=61 vstart=-30m vstep=1m
@@ -24,7 +24,8 @@ vref ref 0 1.2
 rref ref vref 10
 vpd pdsrc 0 0
 rpd pdsrc pd 100
-xbias vref pd vbn vcas vdd 0 bias
+xbias vref pd vbn vcas bias_ok vdd 0 bias
+cw_bias_ok bias_ok 0 20f $ route to the sequencer
 cw_vbn vbn 0 150f $ bias distribution, as in the core
 
 * CLOCK
@@ -39,17 +40,17 @@ cw_ckep ckep 0 25f $ line to the encoder ranks
 cw_cken cken 0 25f
 
 * CLOCK LOAD OF THE OTHER SLICES
-* The other fourteen slices and the eight encoder ranks load the lines with their clock pairs
+* The other twelve slices and the eight encoder ranks load the lines with their clock pairs
 * only. Each group is lumped into one device of the summed width a position, on the summed
 * tails, with its drains on a copy of the data pair's source.
-xsd1 vdd vdd slice_n1 0 sky130_fd_pr__nfet_01v8_lvt w=420 l=0.2 ad=121.8 as=121.8 pd=840.58 ps=840.58 $ 14 L1 data pairs
-xsc1t slice_n1 cksp slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=84 mult=84 ad=1.9343 as=1.9343 pd=13.92 ps=13.92 $ 14 clock devices
-xsc1h slice_n1 cksn slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=84 mult=84 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
-xst1 slice_tail1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=84 mult=84 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 42 unit tails
-xsd2 vdd vdd slice_n2 0 sky130_fd_pr__nfet_01v8_lvt w=224 l=0.15 ad=64.96 as=64.96 pd=448.58 ps=448.58 $ 14 L2 data pairs
-xsc2t slice_n2 cksn slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=84 mult=84 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
-xsc2h slice_n2 cksp slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=84 mult=84 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
-xst2 slice_tail2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=84 mult=84 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsd1 vdd vdd slice_n1 0 sky130_fd_pr__nfet_01v8_lvt w=360 l=0.2 ad=104.4 as=104.4 pd=720.58 ps=720.58 $ 12 L1 data pairs
+xsc1t slice_n1 cksp slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=72 mult=72 ad=1.9343 as=1.9343 pd=13.92 ps=13.92 $ 12 clock devices
+xsc1h slice_n1 cksn slice_tail1 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=72 mult=72 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
+xst1 slice_tail1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=72 mult=72 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 36 unit tails
+xsd2 vdd vdd slice_n2 0 sky130_fd_pr__nfet_01v8_lvt w=192 l=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 12 L2 data pairs
+xsc2t slice_n2 cksn slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=72 mult=72 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
+xsc2h slice_n2 cksp slice_tail2 0 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.15 m=72 mult=72 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
+xst2 slice_tail2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=72 mult=72 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xed vdd vdd ranks_n 0 sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ 8 rank data pairs
 xect ranks_n ckep ranks_tail 0 sky130_fd_pr__nfet_01v8_lvt w=288 l=0.15 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 8 clock devices
 xech ranks_n cken ranks_tail 0 sky130_fd_pr__nfet_01v8_lvt w=288 l=0.15 ad=83.52 as=83.52 pd=576.58 ps=576.58
@@ -63,15 +64,33 @@ xet ranks_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=48 mult=48 ad=1.74 as
 vramp ramp 0 pwl({ramp_start} {vstart} {ramp_start + 200*period} {vstart + 200*vstep})
 vsaw ramp level pulse(0 {saw} {ramp_start} {period - edge} {edge} 0 {period})
 vcm common 0 1.2
+
+* Each slice has its own input, the staircase moved to its ideal threshold, (k - 8) LSB.
+vth1 level level1 dc 0.4375
+vth15 level15 level dc 0.4375
 evinp vinp_src common level 0 0.5
 evinn vinn_src common level 0 -0.5
 rvinp vinp_src vinp 50
 rvinn vinn_src vinn 50
+evinp1 vinp1_src common level1 0 0.5
+evinn1 vinn1_src common level1 0 -0.5
+rvinp1 vinp1_src vinp1 50
+rvinn1 vinn1_src vinn1 50
+evinp15 vinp15_src common level15 0 0.5
+evinn15 vinn15_src common level15 0 -0.5
+rvinp15 vinp15_src vinp15 50
+rvinn15 vinn15_src vinn15 50
 
-* SLICE 8
+* SLICES 1, 8 AND 15
 x1 vinp vinn t8 t8 cksp cksn vbn vcas tp tn vdd 0 slice
 cw_tp tp 0 3f $ 30 um to rank G
 cw_tn tn 0 3f
+xlow vinp1 vinn1 t1 t15 cksp cksn vbn vcas tp1 tn1 vdd 0 slice
+cw_tp1 tp1 0 8f $ 80 um to the encoder
+cw_tn1 tn1 0 8f
+xhigh vinp15 vinn15 t15 t1 cksp cksn vbn vcas tp15 tn15 vdd 0 slice
+cw_tp15 tp15 0 8f $ 80 um to the encoder
+cw_tn15 tn15 0 8f
 
 * NEXT STAGE
 * Slice 8 drives rank G of Gray bit 3 alone. The rank's input side is copied here (data pair,
@@ -89,15 +108,34 @@ xmt1 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1
 xmt2 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmt3 rank_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* Slice 1 drives the upper quad of the first odd-bit XOR, two 20 um gates a side. Its loads
+* and lower pair are copied as one side of the quad on the XOR's tail.
+xxr1 vdd xor_p 0 sky130_fd_pr__res_high_po w=0.35 l=5.06
+xxr2 vdd xor_p 0 sky130_fd_pr__res_high_po w=0.35 l=5.06
+xxr3 vdd xor_p 0 sky130_fd_pr__res_high_po w=0.35 l=5.06
+xxp xor_p tp1 xor_left 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.2 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xxn vdd tn1 xor_left 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.2 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xxt1 xor_left vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xxt2 xor_left vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xxt3 xor_left vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Slice 15 drives the lower input of the last odd-bit XOR through its pair of followers.
+xfp vdd tp15 follow_p follow_p sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xfn vdd tn15 follow_n follow_n sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xftp follow_p vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xftn follow_n vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 .control
-save tp tn level x1.amp_p x1.amp_n vbn
+save tp tn tp1 tn1 tp15 tn15 level x1.amp_p x1.amp_n vbn
 * The error control sets the step and 60 ps caps it, off the period grid: a 20 ps cap landed
 * next to a clock breakpoint and aborted (timestep too small). A 17 ps cap gave the same 30
 * offsets at tt in twice the time.
 tran 5p $&stop 0 60p
 
-linearize tp tn x1.amp_p x1.amp_n vbn
+linearize tp tn tp1 tn1 tp15 tn15 x1.amp_p x1.amp_n vbn
 let decision = v(tp) - v(tn)
+let decision1 = v(tp1) - v(tn1)
+let decision15 = v(tp15) - v(tn15)
 let amp = v(x1.amp_p) - v(x1.amp_n)
 let dt = 5e-12
 
@@ -114,12 +152,24 @@ echo "vbn_drift_pct = $&vbn_drift_pct"
 * THRESHOLD SEARCH
 * L2 holds sample k from 1 ns to 2 ns after it; the decision is read at 1.8 ns.
 let first = -1
+let first1 = -1
+let first15 = -1
 let n = 0
 while n < levels
   let index = floor((sample + (settle + n)*period + 1.8e-9)/dt + 0.5)
   if first < 0
     if decision[index] > 0
       let first = n
+    end
+  end
+  if first1 < 0
+    if decision1[index] > 0
+      let first1 = n
+    end
+  end
+  if first15 < 0
+    if decision15[index] > 0
+      let first15 = n
     end
   end
   let n = n + 1
@@ -130,9 +180,23 @@ end
 if vbn_drift_pct > 0.5
   echo "error: the bias was still settling at the first sample"
   let first = -1
+  let first1 = -1
+  let first15 = -1
+end
+if first1 < 1
+  echo "error: no decision flip of slice 1 inside the search range"
+else
+  let offset1_mv = 1e3*(vstart + vstep*(first1 - 0.5))
+  echo "offset1_mv = $&offset1_mv"
+end
+if first15 < 1
+  echo "error: no decision flip of slice 15 inside the search range"
+else
+  let offset15_mv = 1e3*(vstart + vstep*(first15 - 0.5))
+  echo "offset15_mv = $&offset15_mv"
 end
 if first < 1
-  echo "error: no decision flip inside the search range"
+  echo "error: no decision flip of slice 8 inside the search range"
 else
   let offset_mv = 1e3*(vstart + vstep*(first - 0.5))
   echo "offset_mv = $&offset_mv"

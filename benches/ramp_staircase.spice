@@ -36,7 +36,8 @@ rinp inpsrc vinp 50
 rinn innsrc vinn 50
 
 * CONVERTER
-xcore vinp vinn vreft vrefb vref clkp clkn pd dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 vdd 0 frameflash_core
+xcore vinp vinn vreft vrefb vref clkp clkn pd bias_ok dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 vdd 0 frameflash_core
+cw_bias_ok bias_ok 0 20f $ route to the sequencer
 cl3p dp3 0 20f
 cl3n dn3 0 20f
 cl2p dp2 0 20f

@@ -8,7 +8,8 @@ rref ref vref 10
 vpd pd 0 0
 
 * BLOCK AND LOAD
-xbias vref pd vbn vcas vdd 0 bias
+xbias vref pd vbn vcas bias_ok vdd 0 bias
+cw_bias_ok bias_ok 0 20f $ route to the sequencer
 xload vbn 0 vbn_load
 cw_vcas vcas 0 1.2p $ thirty preamp cascodes and three in the clock buffer
 

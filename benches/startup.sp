@@ -11,12 +11,13 @@ rref ref vref 10
 vpd pd 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 
 * BLOCK AND LOAD
-xbias vref pd vbn vcas vdd 0 bias
+xbias vref pd vbn vcas bias_ok vdd 0 bias
+cw_bias_ok bias_ok 0 20f $ route to the sequencer
 xload vbn 0 vbn_load
 cw_vcas vcas 0 1.2p $ thirty preamp cascodes and three in the clock buffer
 
 .control
-save v(vbn) v(xbias.rep_tail) v(xbias.y) v(xbias.inject_n) i(vsup)
+save v(vbn) v(xbias.rep_tail) v(xbias.y) v(xbias.inject_n) v(xbias.head_low) v(xbias.loose) v(bias_ok) v(vdd) i(vsup)
 save @m.xbias.xrep1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmry.msky130_fd_pr__pfet_01v8[id]
 save @m.xbias.xtl1.msky130_fd_pr__pfet_01v8[vds] @m.xbias.xtl1.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xbias.xtl1.msky130_fd_pr__pfet_01v8[id] @m.xbias.xtl2.msky130_fd_pr__pfet_01v8[id]
@@ -42,6 +43,17 @@ let vbn_release_mv = 1e3 * release_vbn
 let release_pct = 100 * release_id / replica_id
 echo "vbn_release_mv = $&vbn_release_mv"
 echo "release_pct = $&release_pct"
+
+* BIAS GOOD
+* BIAS_OK must stay low through power-down and rise once, after the release.
+meas tran bias_ok_pd max v(bias_ok) from=0 to=20.1n
+meas tran bias_ok_rise when v(bias_ok)=$&half rise=1
+let bias_ok_pd_v = bias_ok_pd
+let bias_ok_after_release_ns = (bias_ok_rise - release_time)*1e9
+let bias_ok_ns = (bias_ok_rise - 20.1e-9)*1e9
+echo "bias_ok_pd_v = $&bias_ok_pd_v"
+echo "bias_ok_after_release_ns = $&bias_ok_after_release_ns"
+echo "bias_ok_ns = $&bias_ok_ns"
 
 * INJECTOR AGAINST OTA SINK
 * The injector is read 2 ns after release, past the spike that charges its own resistor chain.
@@ -82,8 +94,15 @@ tran 0.05n 700n 0 0.1n
 let vbn_final = v(vbn)[length(v(vbn)) - 1]
 let band = abs(v(vbn) - vbn_final) - 0.01 * vbn_final
 meas tran settle_end when band=0 cross=last
-let settle_ns = (settle_end - 100e-9) * 1e9
+* VBN can settle before the supply has finished its ramp; that counts as no delay at all.
+let settle_ns = max((settle_end - 100e-9) * 1e9, 0)
 echo "settle_ns = $&settle_ns"
+meas tran ramp_ok when v(bias_ok)=$&half rise=1
+meas tran ramp_ok_vdd find v(vdd) at=ramp_ok
+meas tran ramp_ok_vbn find v(vbn) at=ramp_ok
+let ramp_ok_vbn_pct = 100*ramp_ok_vbn/vbn_final
+echo "ramp_bias_ok_vdd = $&ramp_ok_vdd"
+echo "ramp_bias_ok_vbn_pct = $&ramp_ok_vbn_pct"
 
 * ONE-CYCLE POWER-DOWN DURING WAKE
 compose steady values 0 $&vdd_level 1u $&vdd_level

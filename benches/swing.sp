@@ -5,7 +5,9 @@ frameflash CML swing of every gate type and tail headroom
 .param rate=500e6 period={1/rate}
 .param stop_clock={20*period + 4n}
 .param hold_low={stop_clock - 50p} hold_high={stop_clock + 4n - 50p}
-.csparam hold_low={hold_low} hold_high={hold_high}
+.param lsb=0.0625 outer_step={hold_high + 1n} lowest_step={outer_step + 6n}
+.param outer_read={lowest_step - 100p} lowest_read={lowest_step + 6n}
+.csparam hold_low={hold_low} hold_high={hold_high} outer_read={outer_read} lowest_read={lowest_read}
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -31,14 +33,19 @@ rclkn clknsrc clkn 50
 
 * INPUT
 * A static input in the middle of code 11 leaves every gate fully steered one way or the
-* other, so a gate's settled differential output is its tail current times its load.
-vinpsrc inpsrc 0 {1.2 + 0.109375}
-vinnsrc innsrc 0 {1.2 - 0.109375}
+* other, so a gate's settled differential output is its tail current times its load. After
+* the swing is read the input steps to -7 LSB, where slice 1 decides, and then to -8 LSB,
+* the lowest input of the full scale.
+vinpsrc inpsrc 0 pwl(0 {1.2 + 0.109375} {outer_step} {1.2 + 0.109375} {outer_step + 100p} {1.2 - 3.5*lsb}
++ {lowest_step} {1.2 - 3.5*lsb} {lowest_step + 100p} {1.2 - 4*lsb})
+vinnsrc innsrc 0 pwl(0 {1.2 - 0.109375} {outer_step} {1.2 - 0.109375} {outer_step + 100p} {1.2 + 3.5*lsb}
++ {lowest_step} {1.2 + 3.5*lsb} {lowest_step + 100p} {1.2 + 4*lsb})
 rinp inpsrc vinp 50
 rinn innsrc vinn 50
 
 * CONVERTER
-xcore vinp vinn vreft vrefb vref clkp clkn pd dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 vdd 0 frameflash_core
+xcore vinp vinn vreft vrefb vref clkp clkn pd bias_ok dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 vdd 0 frameflash_core
+cw_bias_ok bias_ok 0 20f $ route to the sequencer
 cl3p dp3 0 20f
 cl3n dn3 0 20f
 cl2p dp2 0 20f
@@ -48,7 +55,7 @@ cl1n dn1 0 20f
 cl0p dp0 0 20f
 cl0n dn0 0 20f
 
-.tran 20p {hold_high + 100p}
+.tran 20p {lowest_read + 100p}
 
 .control
 save xcore.xslice1.amp_p xcore.xslice1.amp_n xcore.xslice8.l1_p xcore.xslice8.l1_n xcore.tp8 xcore.tn8
@@ -66,6 +73,13 @@ save xcore.xslice1.amp_p xcore.xslice1.amp_n xcore.xslice8.l1_p xcore.xslice8.l1
 + @m.xcore.xclkbuf.xtin1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xcore.xclkbuf.xtes1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xcore.xbias.xrep1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcore.xslice1.xvbn__vss__cas_a.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcore.xslice8.xvbn__vss__l1_tail.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcore.xslice8.xvbn__vss__l2_tail.msky130_fd_pr__nfet_01v8[vdsat]
++ xcore.xslice1.tail_a xcore.xslice1.cas_a xcore.xslice1.amp_p xcore.xslice1.amp_n
++ @m.xcore.xslice1.xvinp__amp_n__tail_a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xcore.xslice1.xvrp__amp_p__tail_a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xcore.xslice1.xvcas__cas_a__tail_a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 run
 
 * SWING
@@ -145,11 +159,9 @@ meas tran sat_clocks find @m.xcore.xclkbuf.xtss1.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran sat_clockin find @m.xcore.xclkbuf.xtin1.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
 meas tran sat_clocke find @m.xcore.xclkbuf.xtes1.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
 meas tran sat_replica find @m.xcore.xbias.xrep1.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
-* An extracted slice's devices are renumbered, so its tails' VDSAT is taken from rank G's
-* unit tail, which carries the same current at the same gate in the schematic encoder.
-let sat_preamp = sat_rankg
-let sat_latch1 = sat_rankg
-let sat_latch2 = sat_rankg
+meas tran sat_preamp find @m.xcore.xslice1.xvbn__vss__cas_a.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_low
+meas tran sat_latch1 find @m.xcore.xslice8.xvbn__vss__l1_tail.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_low
+meas tran sat_latch2 find @m.xcore.xslice8.xvbn__vss__l2_tail.msky130_fd_pr__nfet_01v8[vdsat] at=$&hold_high
 let preamp_tail_margin_mv = (vds_preamp - sat_preamp)*1e3
 let latch1_tail_margin_mv = (vds_latch1 - sat_latch1)*1e3
 let latch2_tail_margin_mv = (vds_latch2 - sat_latch2)*1e3
@@ -188,5 +200,29 @@ let margin[9] = clocke_tail_margin_mv
 let margin[10] = replica_tail_margin_mv
 let least = vecmin(margin)
 echo "tail_margin_mv = $&least"
+
+* PREAMPLIFIER TAIL PATH OF SLICE 1
+* Slice 1's pair A takes the lowest input where it decides, at -7 LSB (VINP near 0.98 V),
+* and at the lowest input of the full scale (VINP at 0.95 V). Its common source then sits
+* lowest, so the cascode and the unit tails under it have the least room in the converter.
+* Every device is read against its own VDSAT.
+let common = v(xcore.xslice1.tail_a)
+let cascode = v(xcore.xslice1.cas_a)
+let pair_in = 1e3*(v(xcore.xslice1.amp_n) - common - @m.xcore.xslice1.xvinp__amp_n__tail_a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let pair_ref = 1e3*(v(xcore.xslice1.amp_p) - common - @m.xcore.xslice1.xvrp__amp_p__tail_a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let cascode_margin = 1e3*(common - cascode - @m.xcore.xslice1.xvcas__cas_a__tail_a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let unit_margin = 1e3*(cascode - @m.xcore.xslice1.xvbn__vss__cas_a.msky130_fd_pr__nfet_01v8[vdsat])
+foreach side outer lowest
+  let when = {$side}_read
+  meas tran {$side}_common_source find common at=$&when
+  meas tran {$side}_pair_in_margin_mv find pair_in at=$&when
+  meas tran {$side}_pair_ref_margin_mv find pair_ref at=$&when
+  meas tran {$side}_cascode_margin_mv find cascode_margin at=$&when
+  meas tran {$side}_tail_margin_mv find unit_margin at=$&when
+  let cascode_now = {$side}_cascode_margin_mv
+  let unit_now = {$side}_tail_margin_mv
+  echo "cascode_margin_mv = $&cascode_now"
+  echo "tail_margin_mv = $&unit_now"
+end
 .endc
 .end

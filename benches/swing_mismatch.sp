@@ -22,7 +22,8 @@ vref ref 0 1.2
 rref ref vref 10
 vpd pdsrc 0 0
 rpd pdsrc pd 100
-xbias vref pd vbn vcas vdd 0 bias
+xbias vref pd vbn vcas bias_ok vdd 0 bias
+cw_bias_ok bias_ok 0 20f $ route to the sequencer
 cw_vbn vbn 0 150f $ bias distribution, as in the core
 cw_vcas vcas 0 1.1p $ the other 28 preamp cascodes and the VCAS wire
 

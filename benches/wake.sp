@@ -7,18 +7,12 @@ frameflash wake from power-down with the sequencer
 .param release=50.3n stop=300n
 .csparam release={release} vsupply={vdd}
 
-* SUPPLY AND REFERENCES
+* SUPPLY
 vdd vdd 0 {vdd}
-vreft reft 0 1.45
-rreft reft vreft 2
-vrefb refb 0 0.95
-rrefb refb vrefb 2
-vref ref 0 1.2
-rref ref vref 10
 
 * SEQUENCER PINS
 * SEQCLK rises every 10 ns from 0. EN rises 0.3 ns after an edge, the worst phase, so the
-* synchroniser adds almost three cycles. WAKE_COUNT is 13.
+* synchroniser adds almost three cycles.
 vseqclk seqclksrc 0 pulse(0 {vdd} 0 200p 200p 4.8n 10n)
 rseqclk seqclksrc seqclk 100
 * RST_N is held low for the first 5 ns, then released, as the chip's reset would be.
@@ -26,10 +20,6 @@ vrst rstsrc 0 pwl(0 0 5n 0 5.2n {vdd})
 rrst rstsrc rst_n 100
 ven ensrc 0 pwl(0 0 {release-0.1n} 0 {release+0.1n} {vdd})
 ren ensrc en 100
-vcount3 count3 0 {vdd}
-vcount2 count2 0 {vdd}
-vcount1 count1 0 0
-vcount0 count0 0 {vdd}
 
 * CLOCK
 vclkp clkpsrc 0 pulse({vdd-0.45} {vdd-0.15} 0 50p 50p {period/2-50p} {period})
@@ -37,24 +27,7 @@ vclkn clknsrc 0 pulse({vdd-0.15} {vdd-0.45} 0 50p 50p {period/2-50p} {period})
 rclkp clkpsrc clkp 50
 rclkn clknsrc clkn 50
 
-* INPUT
-vinpsrc inpsrc 0 sin(1.2 0.225 39.0625e6)
-vinnsrc innsrc 0 sin(1.2 -0.225 39.0625e6)
-rinp inpsrc vinp 50
-rinn innsrc vinn 50
-
-* CONVERTER
-xadc vinp vinn vreft vrefb vref clkp clkn seqclk rst_n en count3 count2 count1 count0 ready
-+ dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 vdd 0 frameflash
-cl3p dp3 0 20f
-cl3n dn3 0 20f
-cl2p dp2 0 20f
-cl2n dn2 0 20f
-cl1p dp1 0 20f
-cl1n dn1 0 20f
-cl0p dp0 0 20f
-cl0n dn0 0 20f
-cready ready 0 20f
+.include benches/wake_converter.spice
 
 * The error control sets the step and 60 ps caps it, off the period grid; a 17 ps cap gave
 * the same codes at tt in about twice the time.
@@ -62,13 +35,15 @@ cready ready 0 20f
 
 .control
 save clkp clkn vinp vinn dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 ready xadc.pd xadc.xcore.vbn
+save xadc.xcore.cksp xadc.xcore.cksn
 run
 
 * BIAS SETTLING ON THE CONVERTER'S OWN VBN NET
-* From PD falling to VBN staying within 1 % of its final value, with every tail and the
-* clock running.
+* From the last fall of PD to VBN staying within 1 % of its final value, with every tail
+* and the clock running. An EN pulse or a reset during the wake restarts the bias, so the
+* first fall of PD would time a start that was cut short.
 let half = vsupply/2
-meas tran pd_fall when v(xadc.pd)=$&half fall=1
+meas tran pd_fall when v(xadc.pd)=$&half fall=last
 let last = length(v(xadc.xcore.vbn)) - 1
 let vbn_final = v(xadc.xcore.vbn)[last]
 let band = abs(v(xadc.xcore.vbn) - vbn_final) - 0.01*vbn_final
@@ -79,7 +54,10 @@ echo "bias_settle_ns = $&bias_settle_ns"
 echo "pd_release_ns = $&pd_release_ns"
 set wr_singlescale
 set wr_vecnames
+* The slices' clock last: the post takes each sample's ideal code from the input that the
+* slices decide on, before the clock's falling crossing.
 wrdata wave.txt v(clkp)-v(clkn) v(vinp)-v(vinn) v(dp3)-v(dn3) v(dp2)-v(dn2) v(dp1)-v(dn1) v(dp0)-v(dn0) v(ready)
++ v(xadc.xcore.cksp)-v(xadc.xcore.cksn)
 * PD and VBN for the datasheet's wake-up plot
 wrdata bias.txt v(xadc.pd) v(xadc.xcore.vbn)
 echo "vdd $&vsupply" > stimulus.txt

@@ -443,3 +443,73 @@ Simulator traps
   SystemVerilog sources it writes ``.so``, which the Makefile renames.
 - A power-down current of tens of nA is flagged by signoff as a possible unit error; the
   pd bench lists ``supply_ua`` as printed as it is.
+
+Outer slices' cascodes
+----------------------
+
+Symptom
+   With the input where slice 1 decides (-7 LSB, VINP 0.98 V) and at the lowest input of the
+   full scale (-8 LSB), pair A's cascode in slice 1 keeps 38.4 and 27.7 mV of VDS - VDSAT at
+   ss_cold, and at tt, ss_hot and ff_hot it sits in triode (-142, -74 and -262 mV at -7 LSB).
+   The unit tails under it keep 124 to 327 mV (swing bench, extracted slice).
+Cause
+   VCAS is the lower-level clock high, VDD less an LVT follower's VGS, so that the replica's
+   tails sit at the latch tails' drain voltage. Pair A's common source follows the input
+   instead: 0.29 to 0.45 V at -8 LSB over the corners. Wherever VCAS less the cascode's VT
+   lies above it, the cascode conducts as a switch and the tails take the common source's
+   voltage. The margin is close to the common source less VCAS plus the cascode's VT, so the
+   cascode's width hardly moves it.
+Attempts
+   - The VCAS follower at 10 um (from 18): 54.1 mV at -8 LSB at ss_cold, but the outer unit
+     tails fell to 98.6 mV, under the 100 mV row. The hot corners were unchanged.
+   - At 12 and 13 um: 58.8 and 56.2 mV at -7 LSB at ss_cold, 45.3 mV at -8 LSB with 13 um;
+     tt still -128 mV.
+   - At 24 um, which the cold crossing needs (below): 38.4 and 27.7 mV at ss_cold.
+Result
+   The target of 50 mV stays open in the pending list. A lower cascode gate for the
+   preamplifier alone would hold its tails below the replica's VDS at mid-scale, where C1 was
+   cured. With the cascode in triode the tails of pair A sit 0.1 to 0.4 V below the replica
+   tail's drain and carry about 1 % less. The model bench's slices deck puts thresholds 1 and
+   15 1.64 mV inside their ideal places at tt, and the references' 2 Ohm source resistors
+   account for 1.75 mV of that (0.5 mA each), so the outer thresholds move by well under a
+   millivolt.
+
+Outer preamplifier tails at the cold crossing
+---------------------------------------------
+
+Symptom
+   Read at -7 and -8 LSB, slice 1's unit tails kept 88.9 and 87.8 mV of VDS - VDSAT at ss,
+   -40 C, 1.62 V with low passives, under the crossings' 90 mV row (swing bench, extracted
+   slice). At mid-scale they keep over 110 mV.
+Cause
+   Low passives raise every tail current by about 20 %, so the follower that makes VCAS drops
+   more and the cascode's source, the tails' drain, sits lower.
+Fix
+   The VCAS follower is 24 um (a third denser than the clock followers). The outer tails keep
+   96.6 mV at that crossing and the replica 109.5 mV; the L1 and L2 tails rose to 102 mV.
+
+BIAS_OK on a supply ramp
+------------------------
+
+Symptom
+   With VDD ramping from 0 in 1 us and EN high from the start, a BIAS_OK taken from the
+   start-up sensor alone rose with VDD at 0.91 V (ff_hot), 1.02 V (ss_hot), 1.16 V (tt) and
+   1.32 V (ss_cold). READY followed two SEQCLK cycles later, and bits stayed undecided until
+   VDD reached 1.07, 1.25, 1.23 and 1.36 V (wake_ramp bench, extracted slice).
+Cause
+   The sensor trips at 30 to 75 % of the unit current. After a power-down release the loop
+   covers the rest in about 30 ns, but on a ramp the supply holds the current back, and below
+   about 1.3 V the replica tail's VDS is too small for the gates to decide even where the loop
+   has reached its current.
+Attempts
+   - A comparator of the replica tails' drain against VSW/2 alone passes at the release, while
+     the current is still low, and fails again as the current comes up, so BIAS_OK and READY
+     rose twice at every corner.
+   - Adding a regulation check (Y against VSW/2) with the same pair as the OTA's (10 and 20 um)
+     kicked VSW/2 by up to 50 mV as the comparators switched, and the bias took 12 ns longer
+     to settle. A 46 kOhm resistor between VSW/2 and the comparators made it worse, because
+     the comparators' own reference then rose to 0.59 V.
+Fix
+   BIAS_OK is the NOR of sleep, the sensor and two small comparators (2 and 4 um pfet pairs on
+   5 uA): Y within about 25 mV of VSW/2, and the replica tails' drain above VSW/2. The bias
+   settles as before, and BIAS_OK rises once.

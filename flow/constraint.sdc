@@ -22,6 +22,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X \
     [get_ports {rst_n en wake_count[*]}]
 set_load 0.02 [all_outputs]
 
+# BIAS_OK comes from the bias block's 1x inverter over a 200 um route (20 fF).
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports bias_ok]
+set_load 0.02 [get_ports bias_ok]
+
 # WAKE_COUNT is static while EN is high. It is timed as a synchronous input all the same, so
 # that no path from it is left out if it changes while the synchroniser still holds a 1.
 set_input_delay $io_delay -clock seqclk [get_ports {wake_count[*]}]
@@ -30,10 +34,10 @@ set_input_delay $io_delay -clock seqclk [get_ports {wake_count[*]}]
 # SEQCLK, so recovery and removal at every flop are timed against this delay.
 set_input_delay $io_delay -clock seqclk [get_ports rst_n]
 
-# EN is asynchronous to SEQCLK. It reaches only the first flop of the two-flop synchroniser
-# inside wake_seq, so its path is not timed.
-set_input_delay 0 -clock seqclk [get_ports en]
-set_false_path -from [get_ports en]
+# EN and BIAS_OK are asynchronous to SEQCLK. Each reaches only the first flop of its
+# synchroniser inside wake_seq, so their paths are not timed.
+set_input_delay 0 -clock seqclk [get_ports {en bias_ok}]
+set_false_path -from [get_ports {en bias_ok}]
 
 # READY goes to the chip's logic on SEQCLK. PD goes to the converter's bias, which samples it
 # on no clock; it is held to the same budget so that its delay stays within a cycle.

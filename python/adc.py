@@ -6,14 +6,20 @@ BITS = 4
 LEVELS = 2 ** BITS
 
 
-def crossings(time, signal, rising):
-    """Times at which signal crosses zero in the given direction, interpolated linearly."""
+def waveform(time, signal):
+    """time and signal as float arrays, which must be equal, finite and longer than a point."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or time.size < 2:
         raise ValueError("time and signal must be equal, non-trivial vectors")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
         raise ValueError("waveform holds a non-finite value")
+    return time, signal
+
+
+def crossings(time, signal, rising):
+    """Times at which signal crosses zero in the given direction, interpolated linearly."""
+    time, signal = waveform(time, signal)
     if np.any(np.diff(time) <= 0):
         raise ValueError("time must increase")
     before, after = signal[:-1], signal[1:]
@@ -21,6 +27,49 @@ def crossings(time, signal, rising):
     index = np.nonzero(found)[0]
     share = before[index] / (before[index] - after[index])
     return time[index] + share * (time[index + 1] - time[index])
+
+
+def decided_spans(time, signal, level):
+    """Intervals in which signal stays at or beyond +level, or at or below -level, in time order.
+
+    Rows are start, end and side (+1 or -1). Ends inside the waveform are interpolated where
+    the signal passes the level; a span open at either end of the waveform stops there.
+    """
+    time, signal = waveform(time, signal)
+    if level <= 0:
+        raise ValueError("the decision level must be positive")
+    rows = []
+    for side in (1, -1):
+        value = side * signal
+        beyond = value >= level
+        change = np.diff(beyond.astype(np.int8))
+        starts = np.nonzero(change == 1)[0] + 1
+        ends = np.nonzero(change == -1)[0]
+        begin = time[starts - 1] + (level - value[starts - 1]) / (value[starts] - value[starts - 1]) \
+            * (time[starts] - time[starts - 1])
+        finish = time[ends] + (value[ends] - level) / (value[ends] - value[ends + 1]) \
+            * (time[ends + 1] - time[ends])
+        if beyond[0]:
+            begin = np.insert(begin, 0, time[0])
+        if beyond[-1]:
+            finish = np.append(finish, time[-1])
+        rows.append(np.column_stack([begin, finish, np.full(begin.size, side)]))
+    spans = np.concatenate(rows)
+    return spans[np.argsort(spans[:, 0], kind="stable")]
+
+
+def swings(time, signal, level):
+    """Zero crossings at which signal passes from one decided side to the other, and the side
+    it goes to. Wandering near zero between two spans of the same side is no swing."""
+    spans = decided_spans(time, signal, level)
+    turn = np.nonzero(spans[1:, 2] != spans[:-1, 2])[0]
+    leave, side = spans[turn, 1], spans[turn + 1, 2].astype(int)
+    rising, falling = crossings(time, signal, True), crossings(time, signal, False)
+    instants = np.empty(turn.size)
+    for index, (start, to) in enumerate(zip(leave, side)):
+        found = rising if to > 0 else falling
+        instants[index] = found[np.searchsorted(found, start)]
+    return instants, side
 
 
 def sample(time, signal, instants):

@@ -8,17 +8,24 @@ one kit instance with m set to the finger count. The kit's models scale mismatch
 whole area. Finger widths, areas and perimeters stay those drawn (each instance takes the
 group's mean), and every capacitor and resistor of the extraction is kept as it is.
 
+Magic numbers its devices anew on every extraction, so a group whose nets are all labelled
+is named after them, gate first (Xgate__drain__source, drain and source as written), and a
+bench can probe it by a name that stays put. A group with an unlabelled net keeps the name of
+its first finger.
+
     python -m python.pex_merge EXTRACTED.spice OUT.spice
 """
 
 import argparse
 import collections
 import pathlib
+import re
 import sys
 
 # Kit transistors whose fingers are merged; drain and source may be exchanged.
 MOS_PREFIX = ("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_")
 SUMMED = ("ad", "as", "pd", "ps")
+LABELLED = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 def parse_params(words, where):
@@ -66,8 +73,9 @@ def merge(lines, source="netlist"):
         if head == ".ends":
             if not in_subckt:
                 raise ValueError(f"{where}: .ends without .subckt")
+            names = group_names(order, groups)
             for key in order:
-                out.append(write_group(key, groups[key]))
+                out.append(write_group(key, groups[key], names[key]))
             in_subckt, ended = False, True
             out.append(line)
             continue
@@ -107,11 +115,32 @@ def merge(lines, source="netlist"):
     return out, devices_in, devices_out
 
 
-def write_group(key, group):
+def group_names(order, groups):
+    """{key: instance name}: nets' names where all three are labelled, else the first finger's.
+
+    Groups that share their nets but not their size or model take a count after the name.
+    """
+    names, taken = {}, collections.Counter()
+    for key in order:
+        _, drain, gate, src, _, _, _ = key
+        if all(LABELLED.fullmatch(net) for net in (drain, gate, src)):
+            name = f"X{gate}__{drain}__{src}"
+            taken[name.lower()] += 1
+            if taken[name.lower()] > 1:
+                name = f"{name}__{taken[name.lower()]}"
+        else:
+            name = groups[key]["name"]
+        names[key] = name
+    if len({name.lower() for name in names.values()}) != len(names):
+        raise ValueError("two merged devices would take the same name")
+    return names
+
+
+def write_group(key, group, name):
     """One instance for a group of fingers."""
     model, drain, gate, src, bulk, w, l = key
     n = group["count"]
-    text = f"{group['name']} {drain} {gate} {src} {bulk} {model} w={w} l={l}"
+    text = f"{name} {drain} {gate} {src} {bulk} {model} w={w} l={l}"
     if n > 1:
         text += f" m={n} mult={n}"
     for name in SUMMED:

@@ -1,8 +1,29 @@
 """Figures of the converter benches from the waveforms their decks write.
 
 A deck writes two files in its run folder: stimulus.txt, one "key value" a line, and
-wave.txt from wrdata with a single time scale and vector names, holding the input clock
-(CLKP-CLKN at the pins), the differential input and the four output bits, MSB first.
+wave.txt from wrdata with a single time scale and vector names. The post takes the columns
+by their position after time, whatever their names:
+
+| Bench | Columns after time |
+|---|---|
+| ramp, sine | CLKP-CLKN at the pins, VINP-VINN, DP3-DN3, DP2-DN2, DP1-DN1, DP0-DN0 |
+| wake | the same six, then READY, then the slices' clock CKSP-CKSN of the core |
+
+The wake post needs the stimulus keys vdd, release, full_scale, wake_count and seq_period.
+READY is timed from release to its crossing of vdd/2, so a bench that ramps the supply
+writes the supply it ramps to as vdd.
+
+The outputs of the sample taken on one falling pin-clock edge change after the next falling
+edge, when rank B opens, and hold until they change after the edge after that. Each bit's
+delay from the opening edge is the mean phase of its swings over the record, and in each
+output period the bit is read in the middle of the longest span in which it stays beyond
+the decision level on one side. The reading therefore does not depend on the clock rate,
+and a bit with no such span is undecided.
+
+The delay is known only modulo a clock period, so the bits' common delay is placed between
+EARLIEST_OUTPUT and one period later. At 2 GS/s the outputs change 400 to 500 ps after the
+opening edge at tt, close to a whole period, and a delay placed from the edge itself would
+give every code of a slightly slower run to the sample before.
 """
 
 import argparse
@@ -15,10 +36,13 @@ import numpy as np
 from python import adc
 
 COLUMNS = ("clock", "input", "bit3", "bit2", "bit1", "bit0")
-# A code is read this long before the clock falls, at the end of the phase in which the
-# outputs hold, and belongs to the sample taken two falling edges earlier.
-READ_AHEAD = 100e-12
-LATENCY = 2
+WAKE_COLUMNS = COLUMNS + ("ready", "slice_clock")
+BIT_COLUMNS = COLUMNS[2:]
+LATENCY = 2  # falling edges from a sample to the end of its output period
+DECIDED = 0.05  # V of a bit, or of CKS, that counts as decided
+EARLIEST_OUTPUT = 150e-12  # s after the pin clock falls; CKE alone follows the pins by about 280 ps at tt
+EXACT_MARGIN = 0.25  # LSB from every ideal threshold, beyond which a code must be exact
+TRACK_DELAYS = np.arange(0.0, 601e-12, 2e-12)  # s before the CKS fall, searched for the slices' instant
 
 
 def read_stimulus(path):
@@ -43,83 +67,109 @@ def read_wave(path, columns):
     data = np.loadtxt(lines[1:], ndmin=2)
     if data.shape[1] != len(names):
         raise ValueError(f"{path} has rows of another width than its header")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds a non-finite value")
     return data[:, 0], dict(zip(columns, data[:, 1:].T))
+
+
+# READING THE OUTPUT BITS
+
+def circular_mean(phases):
+    """Mean of phases given in periods, taken on the circle, in 0 to 1."""
+    vector = np.mean(np.exp(2j * np.pi * np.asarray(phases, dtype=float)))
+    return float(np.angle(vector) / (2 * np.pi) % 1.0)
+
+
+def bit_delays(time, wave, edges):
+    """Delay of each bit's swings after the falling edge that opens its output period.
+
+    The common delay of all four bits is placed within one period from EARLIEST_OUTPUT. Each
+    bit's own delay is then taken within half a period of the common one, so that a skew
+    between the bits never moves one of them into the output period of another sample.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise ValueError("the clock fell fewer than twice")
+    phases = []
+    for name in BIT_COLUMNS:
+        turns, _ = adc.swings(time, wave[name], DECIDED)
+        index = np.searchsorted(edges, turns, side="right") - 1
+        keep = (index >= 0) & (index < edges.size - 1)
+        index = index[keep]
+        phases.append((turns[keep] - edges[index]) / (edges[index + 1] - edges[index]))
+    pooled = np.concatenate(phases)
+    # With no swing at all every code is the same, and any window reads it.
+    common = circular_mean(pooled) if pooled.size else 0.5
+    period = float(np.median(np.diff(edges)))
+    placed = EARLIEST_OUTPUT + (common * period - EARLIEST_OUTPUT) % period
+    delays = []
+    for own in phases:
+        phase = circular_mean(own) if own.size else common
+        delays.append(placed + ((phase - common + 0.5) % 1.0 - 0.5) * period)
+    return np.array(delays)
+
+
+def read_bits(time, wave, edges, first, count):
+    """Bit voltages of samples first..first+count-1, MSB first, each read in the middle of
+    its own valid window, and for each sample whether all four bits were decided."""
+    edges = np.asarray(edges, dtype=float)
+    if first < 0 or count < 1:
+        raise ValueError("no samples to read")
+    if edges.size < first + count + LATENCY:
+        raise ValueError(f"the run holds {edges.size} clock edges, fewer than the {first + count + LATENCY} needed")
+    delays = bit_delays(time, wave, edges)
+    opens = edges[first + LATENCY - 1:first + count + LATENCY - 1]
+    closes = edges[first + LATENCY:first + count + LATENCY]
+    values = np.zeros((count, adc.BITS))
+    decided = np.ones((count, adc.BITS), dtype=bool)
+    for bit, name in enumerate(BIT_COLUMNS):
+        spans = adc.decided_spans(time, wave[name], DECIDED)
+        starts = np.clip(opens + delays[bit], time[0], time[-1])
+        ends = np.clip(closes + delays[bit], time[0], time[-1])
+        for sample in range(count):
+            low = np.maximum(spans[:, 0], starts[sample])
+            high = np.minimum(spans[:, 1], ends[sample])
+            if not spans.size or np.max(high - low) <= 0:
+                decided[sample, bit] = False
+                continue
+            best = int(np.argmax(high - low))
+            values[sample, bit] = np.interp(0.5 * (low[best] + high[best]), time, wave[name])
+    return values, decided.all(axis=1)
 
 
 def sampled(time, wave, first, count):
     """Input and code of samples first..first+count-1, one a falling clock edge."""
     edges = adc.crossings(time, wave["clock"], rising=False)
-    if edges.size < first + count + LATENCY:
-        raise ValueError(f"the run holds {edges.size} clock edges, fewer than the {first + count + LATENCY} needed")
-    taken = edges[first:first + count]
-    read = edges[first + LATENCY:first + count + LATENCY] - READ_AHEAD
-    bits = np.column_stack([adc.sample(time, wave[name], read) for name in COLUMNS[2:]])
-    return adc.sample(time, wave["input"], taken), adc.codes(bits)
+    bits, decided = read_bits(time, wave, edges, first, count)
+    if not decided.all():
+        raise ValueError(f"a bit is undecided in the output period of sample {first + int(np.argmin(decided))}")
+    return adc.sample(time, wave["input"], edges[first:first + count]), adc.codes(bits, DECIDED)
 
 
-def ramp(folder):
-    stimulus = read_stimulus(folder / "stimulus.txt")
-    time, wave = read_wave(folder / "wave.txt", COLUMNS)
-    levels, found = sampled(time, wave, int(stimulus["first"]), int(stimulus["count"]))
-    # The staircase is flat around each edge, so the sampled input is its step value.
-    step = stimulus["step"]
-    levels = np.round(levels / step * 2) * step / 2
-    transitions = adc.ramp_transitions(levels, found)
-    dnl, inl = adc.linearity(transitions, stimulus["full_scale"])
-    return {
-        "missing_codes": adc.missing_codes(found),
-        "transition_error_lsb": abs(adc.worst(inl)),
-        "inl_lsb": adc.worst(inl),
-        "dnl_lsb": adc.worst(dnl),
-    }
-
-
-def sine(folder):
-    stimulus = read_stimulus(folder / "stimulus.txt")
-    time, wave = read_wave(folder / "wave.txt", COLUMNS)
-    _, found = sampled(time, wave, int(stimulus["first"]), int(stimulus["count"]))
-    return {"enob": adc.enob(found, int(stimulus["cycles"])), "missing_codes": adc.missing_codes(found)}
-
-
-def wake(folder):
-    stimulus = read_stimulus(folder / "stimulus.txt")
-    columns = COLUMNS + ("ready",)
-    time, wave = read_wave(folder / "wave.txt", columns)
-    ready = adc.crossings(time, wave["ready"] - stimulus["vdd"] / 2, rising=True)
-    if ready.size != 1:
-        raise ValueError(f"READY rose {ready.size} times, expected once")
-    edges = adc.crossings(time, wave["clock"], rising=False)
-    first = int(np.searchsorted(edges, ready[0]))
-    count = edges.size - first - LATENCY
-    if count < 8:
-        raise ValueError(f"only {count} samples follow READY")
-    levels, found = sampled(time, wave, first, count)
-    expected = ideal_codes(levels, stimulus["full_scale"])
-    errors = sample_errors(time, wave, edges, stimulus["full_scale"])
-    return {
-        "ready_ns": (ready[0] - stimulus["release"]) * 1e9,
-        "code_error_lsb": float(np.max(np.abs(found - expected))),
-        "samples_after_ready": count,
-        "least_wake_count": least_wake_count(edges[:errors.size], errors, ready[0],
-                                             int(stimulus["wake_count"]), stimulus["seq_period"]),
-    }
-
+# CODES AGAINST THE IDEAL CONVERTER
 
 def ideal_codes(levels, full_scale):
     """Codes of an ideal converter for differential input levels."""
     return np.clip(np.floor(np.asarray(levels) / (full_scale / adc.LEVELS)) + adc.LEVELS // 2, 0, adc.LEVELS - 1)
 
 
-def sample_errors(time, wave, edges, full_scale):
-    """Code error in LSB of the sample taken at each falling edge that has its code in the
-    record; a sample with an undecided bit counts as an infinite error."""
-    taken = edges[:edges.size - LATENCY]
-    read = edges[LATENCY:] - READ_AHEAD
-    bits = np.column_stack([adc.sample(time, wave[name], read) for name in COLUMNS[2:]])
-    codes = (bits > 0).astype(int) @ (2 ** np.arange(adc.BITS - 1, -1, -1))
-    errors = np.abs(codes - ideal_codes(adc.sample(time, wave["input"], taken), full_scale)).astype(float)
-    errors[np.any(np.abs(bits) < 0.05, axis=1)] = np.inf
-    return errors
+def sparkles(levels, found, full_scale):
+    """Samples whose code lies more than one code from the ideal code of their input level."""
+    levels, found = np.asarray(levels, dtype=float), np.asarray(found)
+    if levels.shape != found.shape or levels.size == 0 or not np.all(np.isfinite(levels)):
+        raise ValueError("levels and codes must be equal, non-empty and finite")
+    return int(np.count_nonzero(np.abs(found - ideal_codes(levels, full_scale)) > 1))
+
+
+def exact_code_errors(levels, found, full_scale, margin=EXACT_MARGIN):
+    """Samples whose input lies more than `margin` LSB from every ideal threshold and whose
+    code is not exactly the ideal code."""
+    levels, found = np.asarray(levels, dtype=float), np.asarray(found)
+    if levels.shape != found.shape or levels.size == 0 or not np.all(np.isfinite(levels)):
+        raise ValueError("levels and codes must be equal, non-empty and finite")
+    distance = np.min(np.abs(levels[:, None] - adc.ideal_transitions(full_scale)[None, :]), axis=1)
+    clear = distance > margin * full_scale / adc.LEVELS
+    return int(np.count_nonzero(clear & (found != ideal_codes(levels, full_scale))))
 
 
 def least_wake_count(taken, errors, ready_time, wake_count, seq_period, limit=1.0, least_samples=8):
@@ -142,6 +192,129 @@ def least_wake_count(taken, errors, ready_time, wake_count, seq_period, limit=1.
         if np.max(errors[after]) <= limit:
             return count
     return 16
+
+
+# WAKE RUNS
+
+def slice_instants(time, slice_clock, edges):
+    """Instant at which the slices sample on each falling pin-clock edge: the first fall of
+    their clock (CKS) after it and within one period, NaN where CKS does not swing."""
+    edges = np.asarray(edges, dtype=float)
+    turns, side = adc.swings(time, slice_clock, DECIDED)
+    falls = turns[side < 0]
+    period = float(np.median(np.diff(edges)))
+    index = np.searchsorted(falls, edges)
+    found = np.full(edges.size, np.nan)
+    inside = index < falls.size
+    found[inside] = falls[index[inside]]
+    found[found >= edges + period] = np.nan
+    return found
+
+
+def track_delay(time, signal, instants, codes, full_scale, delays=TRACK_DELAYS):
+    """Delay of the slices' input-referred sampling instant before their clock's fall.
+
+    The preamplifier and L1's track path delay the input on its way to the latch, so the
+    input that the slices decide on is the one some hundreds of ps before CKS falls. A fixed
+    delay is latency, not error, so it is found from the codes as a sine fit finds its phase:
+    the middle of the longest run of delays at which the codes' summed error against the
+    ideal converter is least. Returns the delay and that summed error in LSB.
+    """
+    instants, codes = np.asarray(instants, dtype=float), np.asarray(codes)
+    if instants.size != codes.size or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise ValueError("sampling instants and codes must be equal, non-empty and finite")
+    if np.any((codes < 0) | (codes >= adc.LEVELS)):
+        raise ValueError("a code is undecided or out of range")
+    errors = np.array([np.abs(codes - ideal_codes(adc.sample(time, signal, instants - delay), full_scale)).sum()
+                       for delay in delays])
+    best = errors == errors.min()
+    runs = np.split(np.arange(delays.size), np.nonzero(np.diff(best.astype(int)))[0] + 1)
+    longest = max((run for run in runs if best[run[0]]), key=len)
+    return float(delays[longest].mean()), float(errors.min())
+
+
+def wake_samples(time, wave, full_scale, ready_time):
+    """Every sample of a wake run whose output period lies in the record.
+
+    Returns the falling pin-clock edges, the slices' input-referred sampling instants, the
+    input there, the codes (-1 where a bit is undecided), the code errors in LSB against that
+    input (infinite where a bit is undecided or CKS did not fall) and the track delay with the
+    summed error it leaves, found from the samples after ready_time.
+    """
+    edges = adc.crossings(time, wave["clock"], rising=False)
+    count = edges.size - LATENCY
+    bits, decided = read_bits(time, wave, edges, 0, count)
+    falls = slice_instants(time, wave["slice_clock"], edges)[:count]
+    after = (edges[:count] >= ready_time) & decided & np.isfinite(falls)
+    if np.count_nonzero(after) < 8:
+        raise ValueError(f"only {np.count_nonzero(after)} decided samples follow READY")
+    weights = 2 ** np.arange(adc.BITS - 1, -1, -1)
+    delay, misses = track_delay(time, wave["input"], falls[after], (bits[after] > 0).astype(int) @ weights, full_scale)
+    taken = falls - delay
+    clocked = np.isfinite(taken)
+    levels = np.full(count, np.nan)
+    levels[clocked] = adc.sample(time, wave["input"], taken[clocked])
+    codes = np.where(decided, (bits > 0).astype(int) @ (2 ** np.arange(adc.BITS - 1, -1, -1)), -1)
+    errors = np.full(count, np.inf)
+    valid = decided & clocked
+    errors[valid] = np.abs(codes[valid] - ideal_codes(levels[valid], full_scale))
+    return edges[:count], taken, levels, codes, errors, delay, misses
+
+
+# BENCHES
+
+def ramp(folder):
+    stimulus = read_stimulus(folder / "stimulus.txt")
+    time, wave = read_wave(folder / "wave.txt", COLUMNS)
+    levels, found = sampled(time, wave, int(stimulus["first"]), int(stimulus["count"]))
+    # The staircase is flat around each edge, so the sampled input is its step value.
+    step = stimulus["step"]
+    levels = np.round(levels / step * 2) * step / 2
+    transitions = adc.ramp_transitions(levels, found)
+    dnl, inl = adc.linearity(transitions, stimulus["full_scale"])
+    return {
+        "missing_codes": adc.missing_codes(found),
+        "transition_error_lsb": abs(adc.worst(inl)),
+        "inl_lsb": adc.worst(inl),
+        "dnl_lsb": adc.worst(dnl),
+        "sparkles": sparkles(levels, found, stimulus["full_scale"]),
+    }
+
+
+def sine(folder):
+    stimulus = read_stimulus(folder / "stimulus.txt")
+    time, wave = read_wave(folder / "wave.txt", COLUMNS)
+    _, found = sampled(time, wave, int(stimulus["first"]), int(stimulus["count"]))
+    return {"enob": adc.enob(found, int(stimulus["cycles"])), "missing_codes": adc.missing_codes(found)}
+
+
+def wake(folder):
+    stimulus = read_stimulus(folder / "stimulus.txt")
+    full_scale, vdd, release = stimulus["full_scale"], stimulus["vdd"], stimulus["release"]
+    wake_count, seq_period = int(stimulus["wake_count"]), stimulus["seq_period"]
+    time, wave = read_wave(folder / "wave.txt", WAKE_COLUMNS)
+    ready = adc.crossings(time, wave["ready"] - vdd / 2, rising=True)
+    if ready.size != 1:
+        raise ValueError(f"READY rose {ready.size} times, expected once")
+    edges, taken, levels, codes, errors, delay, misses = wake_samples(time, wave, full_scale, ready[0])
+    after = edges >= ready[0]
+    count = int(after.sum())
+    if count < 8:
+        raise ValueError(f"only {count} samples follow READY")
+    if np.any(codes[after] < 0):
+        raise ValueError("a bit is undecided after READY")
+    if np.any(np.isnan(taken[after])):
+        raise ValueError("the slices' clock did not fall on every sample after READY")
+    return {
+        "ready_ns": (ready[0] - release) * 1e9,
+        "code_error_lsb": float(np.max(errors[after])),
+        "exact_code_errors": exact_code_errors(levels[after], codes[after], full_scale),
+        "samples_after_ready": count,
+        "least_wake_count": least_wake_count(edges, errors, ready[0], wake_count, seq_period),
+        "cks_delay_ps": float(np.mean(taken[after] + delay - edges[after])) * 1e12,
+        "track_delay_ps": delay * 1e12,
+        "track_fit_error_lsb": misses,
+    }
 
 
 BENCHES = {"ramp": ramp, "sine": sine, "wake": wake}

@@ -31,6 +31,7 @@ module tb_wake_seq;
   logic       clk = 1'b0;
   logic       rst_n;
   logic       en = 1'b0;
+  logic       bias_ok = 1'b1;
   logic [3:0] wake_count = 4'd0;
   logic       pd, ready;
   logic [3:0] d;
@@ -40,6 +41,7 @@ module tb_wake_seq;
       .seqclk    (seqclk),
       .rst_n     (rst_n),
       .en        (en),
+      .bias_ok   (bias_ok),
       .wake_count(wake_count),
       .pd        (pd),
       .ready     (ready)
@@ -170,28 +172,55 @@ module tb_wake_seq;
   always @(posedge ready) ready_rose = $realtime;
   always @(negedge ready) ready_fell = $realtime;
 
+  // BIAS_OK AS THE SEQUENCER SEES IT
+  // bias_ok through two flops on SEQCLK, with the edges at which this copy last rose and fell.
+  // The bench changes bias_ok only between edges, so the copy needs no reset.
+  logic bias_meta = 1'b0, bias_sync = 1'b0;
+  real  bias_up_at = -1.0, bias_down_at = -1.0;
+
+  always @(posedge seqclk) begin
+    if (bias_meta && !bias_sync) bias_up_at = $realtime;
+    if (!bias_meta && bias_sync) bias_down_at = $realtime;
+    bias_sync = bias_meta;
+    bias_meta = bias_ok;
+  end
+
   // SEQUENCER MONITOR
   // The outputs move only on a SEQCLK rising edge or at reset, so they are judged at each
-  // falling edge, once every change of the cycle has landed.
+  // falling edge, once every change of the cycle has landed. READY must be high exactly while
+  // PD is low, the count since PD fell has reached WAKE_COUNT and the synchronised bias_ok is
+  // high.
   logic was_ready = 1'b0;
 
   always @(negedge seqclk) begin
+    bit  reached;
+    real due;
+    reached = pd === 1'b0 && $realtime - pd_fell > wake_count * SEQ_PERIOD;
+    due     = bias_up_at > pd_fell + wake_count * SEQ_PERIOD ? bias_up_at
+                                                             : pd_fell + wake_count * SEQ_PERIOD;
     check(!(ready === 1'b1 && pd !== 1'b0), "READY high while PD is not low");
+    check(ready === (rst_n === 1'b1 && reached && bias_sync),
+          $sformatf("READY %b with PD %b, synchronised BIAS_OK %b, %.1f ns since PD fell", ready,
+                    pd, bias_sync, $realtime - pd_fell));
     // $isunknown is applied to each output alone: Icarus 13 finds a known concatenation unknown.
     check(rst_n !== 1'b1 || !$isunknown(pd) && !$isunknown(ready),
           $sformatf("PD %b or READY %b unknown out of reset", pd, ready));
     if (ready === 1'b1 && was_ready !== 1'b1) begin
-      check(same_time(ready_rose - pd_fell, wake_count * SEQ_PERIOD),
-            $sformatf("READY rose %.3f ns after PD fell, WAKE_COUNT %0d", ready_rose - pd_fell,
-                      wake_count));
+      check(same_time(ready_rose, due),
+            $sformatf("READY rose %.3f ns after PD fell, WAKE_COUNT %0d, BIAS_OK in at %.3f ns",
+                      ready_rose - pd_fell, wake_count, bias_up_at - pd_fell));
       if (wake_count >= RECOMMENDED_COUNT)
         check(ready_rose - pd_fell >= bias_settle,
               $sformatf("READY rose %.3f ns after PD fell, before the bias settles (%.1f ns)",
                         ready_rose - pd_fell, bias_settle));
     end
-    if (ready === 1'b0 && was_ready === 1'b1)
+    if (ready === 1'b0 && was_ready === 1'b1 && pd === 1'b1)
       check(same_time(ready_fell, pd_rose),
             $sformatf("READY fell at %.3f ns, PD rose at %.3f ns", ready_fell, pd_rose));
+    if (ready === 1'b0 && was_ready === 1'b1 && pd !== 1'b1)
+      check(same_time(ready_fell, bias_down_at),
+            $sformatf("READY fell at %.3f ns with PD low, synchronised BIAS_OK fell at %.3f ns",
+                      ready_fell, bias_down_at));
     was_ready = ready;
   end
 
@@ -248,7 +277,8 @@ module tb_wake_seq;
     en = level;
   endtask
 
-  task automatic power_down(input real phase);
+  // With ready_high clear, READY is already low when EN falls and must stay so.
+  task automatic power_down(input real phase, input bit ready_high);
     real seq_rise;
     set_en(1'b0, phase, seq_rise);
     cycles(2);
@@ -256,7 +286,9 @@ module tb_wake_seq;
     check(pd === 1'b1 && same_time(pd_rose, seq_rise + 2 * SEQ_PERIOD),
           $sformatf("PD rose %.3f ns after the edge before EN fell, expected two cycles",
                     pd_rose - seq_rise));
-    check(ready === 1'b0 && same_time(ready_fell, pd_rose), "READY did not fall with PD");
+    if (ready_high)
+      check(ready === 1'b0 && same_time(ready_fell, pd_rose), "READY did not fall with PD");
+    else check(ready === 1'b0 && ready_fell < seq_rise, "READY moved while EN fell");
     cycles(4);
   endtask
 
@@ -295,7 +327,7 @@ module tb_wake_seq;
     check(ready_rose - (seq_rise + rise_phase) <= (count + 2) * SEQ_PERIOD,
           $sformatf("READY %.3f ns after EN rose", ready_rose - (seq_rise + rise_phase)));
     hold_after_ready(codes_before);
-    power_down(fall_phase);
+    power_down(fall_phase, 1'b1);
   endtask
 
   // EN low for one SEQCLK cycle, `after` cycles past PD falling, restarts the count.
@@ -322,7 +354,7 @@ module tb_wake_seq;
           $sformatf("PD high for %.3f ns after one cycle of EN low", pd_fell - pd_rose));
     wait_ready(count);
     hold_after_ready(codes_before);
-    power_down(6.1);
+    power_down(6.1, 1'b1);
   endtask
 
   // Reset asserted `after` cycles past PD falling with EN high, then released.
@@ -350,12 +382,131 @@ module tb_wake_seq;
                     pd_fell - seq_rise));
     wait_ready(count);
     hold_after_ready(codes_before);
-    power_down(1.7);
+    power_down(1.7, 1'b1);
+  endtask
+
+  // BIAS_OK CASES
+  // Each starts and ends in power-down with bias_ok low, as the bias block holds it there.
+  // bias_ok is set at a phase after a SEQCLK rising edge, never on one.
+  task automatic set_bias(input logic level, input real phase, output real seq_rise);
+    @(posedge seqclk);
+    seq_rise = $realtime;
+    #(phase);
+    bias_ok = level;
+  endtask
+
+  task automatic bias_off(input real phase);
+    real seq_rise;
+    set_bias(1'b0, phase, seq_rise);
+    cycles(3);
+  endtask
+
+  // bias_ok rises so that its synchronised copy goes high `offset` cycles from the end of the
+  // count, before it when negative. At the least offset, -(2 + count), bias_ok rises two
+  // cycles before EN.
+  task automatic bias_arrives(input int count, input int offset, input real en_phase,
+                              input real bias_phase);
+    real start, pd_edge, due;
+    int  codes_before = codes_checked;
+    wake_count = count;
+    @(posedge seqclk);
+    start = $realtime;
+    fork
+      begin
+        #(2 * SEQ_PERIOD + en_phase);
+        en = 1'b1;
+      end
+      begin
+        #((2 + count + offset) * SEQ_PERIOD + bias_phase);
+        bias_ok = 1'b1;
+      end
+    join
+    pd_edge = start + 4 * SEQ_PERIOD;
+    due = pd_edge + (count + (offset > 0 ? offset : 0)) * SEQ_PERIOD;
+    #(due + SEQ_PERIOD / 2 - $realtime);
+    check(same_time(pd_fell, pd_edge), "PD did not fall two cycles after EN rose");
+    check(ready === 1'b1 && same_time(ready_rose, due),
+          $sformatf("READY is %b, last rose %.3f ns after PD fell, WAKE_COUNT %0d, offset %0d",
+                    ready, ready_rose - pd_fell, count, offset));
+    hold_after_ready(codes_before);
+    power_down(en_phase, 1'b1);
+    bias_off(bias_phase);
+  endtask
+
+  // bias_ok already high when EN rises, low from `drop` cycles after PD falls for `low`
+  // cycles (at least one), so its synchronised copy is low for exactly `low` cycles.
+  task automatic bias_drop(input int count, input int drop, input int low, input real drop_phase,
+                           input real back_phase);
+    real seq_rise, pd_edge, counted, down, up, due;
+    int  codes_before = codes_checked;
+    wake_count = count;
+    set_bias(1'b1, back_phase, seq_rise);
+    set_en(1'b1, drop_phase, seq_rise);
+    pd_edge = seq_rise + 2 * SEQ_PERIOD;
+    counted = pd_edge + count * SEQ_PERIOD;
+    down = pd_edge + (drop + 2) * SEQ_PERIOD;
+    up = down + low * SEQ_PERIOD;
+    due = counted > up ? counted : up;
+    cycles(2 + drop);
+    #(drop_phase);
+    bias_ok = 1'b0;
+    cycles(low);
+    #(back_phase);
+    bias_ok = 1'b1;
+    #(due + SEQ_PERIOD / 2 - $realtime);
+    check(pd === 1'b0 && same_time(pd_fell, pd_edge), "PD moved while bias_ok was low");
+    check(ready === 1'b1 && same_time(ready_rose, due),
+          $sformatf("READY is %b, last rose %.3f ns after PD fell, expected %.3f ns", ready,
+                    ready_rose - pd_fell, due - pd_edge));
+    if (counted < down)
+      check(same_time(ready_fell, down),
+            $sformatf("READY fell %.3f ns after PD fell, synchronised BIAS_OK %.3f ns",
+                      ready_fell - pd_fell, down - pd_edge));
+    else check(ready_fell < pd_edge, "READY fell in a wake that it had not yet risen in");
+    hold_after_ready(codes_before);
+    power_down(drop_phase, 1'b1);
+    bias_off(back_phase);
+  endtask
+
+  // bias_ok lost in a burst and back only after EN has fallen: READY stays low.
+  task automatic bias_lost(input int count, input real phase);
+    real seq_rise, lost;
+    int  codes_before = codes_checked;
+    wake_count = count;
+    set_bias(1'b1, phase, seq_rise);
+    set_en(1'b1, phase, seq_rise);
+    cycles(2);
+    #(SEQ_PERIOD / 2);
+    wait_ready(count);
+    hold_after_ready(codes_before);
+    set_bias(1'b0, phase, lost);
+    cycles(2);
+    #(SEQ_PERIOD / 2);
+    check(ready === 1'b0 && pd === 1'b0 && same_time(ready_fell, lost + 2 * SEQ_PERIOD),
+          $sformatf("READY %b, PD %b two cycles after BIAS_OK fell", ready, pd));
+    power_down(phase, 1'b0);
+    set_bias(1'b1, phase, seq_rise);
+    cycles(6);
+    check(ready === 1'b0 && ready_rose < seq_rise, "READY rose in power-down with BIAS_OK back");
+    bias_off(phase);
+  endtask
+
+  // bias_ok never rises: READY must stay low however long EN is high.
+  task automatic bias_never(input int count, input real en_phase);
+    real seq_rise;
+    wake_count = count;
+    set_en(1'b1, en_phase, seq_rise);
+    cycles(2 + count + 30);
+    #(SEQ_PERIOD / 2);
+    check(pd === 1'b0 && ready === 1'b0 && ready_rose < seq_rise,
+          $sformatf("READY %b, PD %b with BIAS_OK low, WAKE_COUNT %0d", ready, pd, count));
+    power_down(en_phase, 1'b0);
   endtask
 
   // SEQUENCE
   int  counts[4] = '{0, 1, 13, 15};
   real phases[5] = '{0.001, 2.6, 5.1, 7.5, 9.999};  // ns after a SEQCLK rising edge
+  int  offsets[4] = '{-1, 0, 1, 6};                  // cycles from the count's end to BIAS_OK
 
   initial begin
     $timeformat(-9, 3, " ns", 0);
@@ -382,6 +533,28 @@ module tb_wake_seq;
     reset_in_wake(0, 3, 9.3);
     reset_in_wake(15, 1, 5.6);
 
+    // BIAS_OK before, with and after the count's end, lost in a burst, and never
+    bias_off(3.8);
+    foreach (counts[c]) begin
+      bias_arrives(counts[c], -(2 + counts[c]), phases[c], phases[4 - c]);
+      foreach (offsets[o])
+        bias_arrives(counts[c], offsets[o], phases[(c + o + 1) % 5], phases[(c + 2 * o) % 5]);
+    end
+
+    bias_drop(13, 16, 4, 2.6, 7.5);      // after READY
+    bias_drop(13, 20, 1, 7.5, 2.6);      // under a cycle, across one edge
+    bias_drop(13, 5, 3, 9.999, 0.001);   // back before the count ends
+    bias_drop(13, 11, 5, 0.001, 9.999);  // synchronised low on the count's last edge
+    bias_drop(13, 9, 6, 5.1, 5.1);       // back after the count ends
+    bias_drop(0, 3, 2, 9.999, 2.6);
+    bias_drop(1, 0, 1, 5.1, 0.001);
+    bias_drop(15, 20, 9, 0.001, 7.5);
+
+    bias_lost(13, 2.6);
+    bias_lost(0, 9.999);
+
+    foreach (counts[c]) bias_never(counts[c], phases[c + 1]);
+
     $display("seq.codes_checked = %0d", codes_checked);
     $display("seq.failures = %0d", failures);
     $display("seq.checks = %0d", checks);
@@ -390,8 +563,8 @@ module tb_wake_seq;
 
   // Every case above ends well within this, so passing it means a case is stuck.
   initial begin
-    #(40000.0);
-    $fatal(1, "the sequence did not end within 40 us");
+    #(50000.0);
+    $fatal(1, "the sequence did not end within 50 us");
   end
 
 endmodule

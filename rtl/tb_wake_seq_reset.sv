@@ -8,6 +8,7 @@ module tb_wake_seq_reset;
   logic       seqclk;
   logic       rst_n;
   logic       en;
+  logic       bias_ok;
   logic [3:0] wake_count;
   logic       pd, ready;
 
@@ -15,6 +16,7 @@ module tb_wake_seq_reset;
       .seqclk    (seqclk),
       .rst_n     (rst_n),
       .en        (en),
+      .bias_ok   (bias_ok),
       .wake_count(wake_count),
       .pd        (pd),
       .ready     (ready)
@@ -58,12 +60,15 @@ module tb_wake_seq_reset;
 
   task automatic unknown_inputs();
     en         = 1'bx;
+    bias_ok    = 1'bx;
     wake_count = 4'bxxxx;
     run_clock  = 0;
   endtask
 
-  task automatic known_inputs(input logic enable, input logic [3:0] count);
+  // A bias of x stays unknown until RST_N is released.
+  task automatic known_inputs(input logic enable, input logic bias, input logic [3:0] count);
     en         = enable;
+    bias_ok    = bias;
     wake_count = count;
     run_clock  = 1;
   endtask
@@ -74,21 +79,24 @@ module tb_wake_seq_reset;
 
   // SEQUENCE
   // Power-up: every input unknown, RST_N among them, then reset asserted with the rest still
-  // unknown and released with known inputs. The second and third resets come in the middle
-  // of a wake and while READY is high, again with every other input unknown.
+  // unknown and released with known inputs. The later resets come in the middle of a wake,
+  // while READY is high and while bias_ok is low in a burst, again with every other input
+  // unknown. bias_ok is held low, high or unknown through the end of reset.
   int resets = 0;
 
-  task automatic reset_with_unknown_inputs(input logic enable, input logic [3:0] count);
+  task automatic reset_with_unknown_inputs(input logic enable, input logic bias,
+                                           input logic [3:0] count);
     #0.7;
     rst_n = 1'b0;
     unknown_inputs();
     #1.0;
     watching = 1;
     cycles(4);
-    known_inputs(enable, count);
+    known_inputs(enable, bias, count);
     cycles(2);
     #2.4;
     rst_n = 1'b1;
+    if (bias === 1'bx) bias_ok = 1'b1;
     resets++;
   endtask
 
@@ -98,26 +106,39 @@ module tb_wake_seq_reset;
     unknown_inputs();
     cycles(3);
 
-    reset_with_unknown_inputs(1'b0, 4'd13);
+    reset_with_unknown_inputs(1'b0, 1'b0, 4'd13);
     cycles(5);
     en = 1'b1;
+    cycles(4);
+    bias_ok = 1'b1;
     cycles(6);
 
-    reset_with_unknown_inputs(1'b1, 4'd13);
+    reset_with_unknown_inputs(1'b1, 1'b1, 4'd13);
     cycles(20);
 
-    reset_with_unknown_inputs(1'b1, 4'd0);
+    reset_with_unknown_inputs(1'b1, 1'bx, 4'd0);
     cycles(5);
+    bias_ok = 1'b0;
+    cycles(3);
+    bias_ok = 1'b1;
+    cycles(3);
     en = 1'b0;
     cycles(3);
     wake_count = 4'd15;
     cycles(2);
     en = 1'b1;
     cycles(20);
+    bias_ok = 1'b0;
+    cycles(3);
 
-    // SEQCLK changes twice a cycle through the 80 cycles watched, so fewer than 160 looks
+    reset_with_unknown_inputs(1'b1, 1'b0, 4'd1);
+    cycles(4);
+    bias_ok = 1'b1;
+    cycles(6);
+
+    // SEQCLK changes twice a cycle through the 109 cycles watched, so fewer than 218 looks
     // means the observation did not run.
-    if (resets != 3 || looks < 160) begin
+    if (resets != 4 || looks < 218) begin
       $display("seqreset: incomplete run, %0d resets and %0d looks", resets, looks);
       $fatal(1);
     end

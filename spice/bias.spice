@@ -1,4 +1,4 @@
-.subckt bias VREF PD VBN VCAS VDD VSS
+.subckt bias VREF PD VBN VCAS BIAS_OK VDD VSS
 
 * POWER-DOWN BUFFER
 xpdn active PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives about 50 fF of switch gates
@@ -28,7 +28,7 @@ xrep2 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 
 xrep3 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrep4 rep_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcas vbp VCAS rep_tail VSS sky130_fd_pr__nfet_01v8_lvt w=64.02 l=0.15 ad=18.57 as=18.57 pd=129.2 ps=129.2 $ 16 um a unit
-xlvl VDD VDD VCAS VCAS sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ isolated well, clock follower density
+xlvl VDD VDD VCAS VCAS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ isolated well, a third denser than the clock followers, so the outer preamplifier tails keep 90 mV over VDSAT at the cold crossing
 * The follower's load is resistive, not a VBN tail, because a tail on VBN would pull the
 * cascode gate down as VBN rises and latch the loop at the rail.
 xrl1 VCAS level1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06 $ three units, about 50 uA
@@ -92,5 +92,48 @@ xisw inject inject_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xri1 inject inject1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xri2 inject1 inject2 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xri3 inject2 VBN VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
+
+
+* REGULATION AND HEADROOM
+* On a slow supply ramp the sensor releases with VDD at 0.9 to 1.3 V, before the gates have
+* the headroom to decide. Two comparators, each the OTA's pfet pair at a fortieth of its
+* current, hold BIAS_OK low until then. The first passes once Y is within about 25 mV of
+* VSW/2 (the replica at 85 % of its current or more); its VSW/2 device is twice as wide,
+* which sets that offset in weak inversion. The second passes once the replica tails' drain,
+* which every cascoded and latch tail follows, stands above VSW/2 (about 70 mV over VDSAT).
+* The second alone passes at release, while the current is still low, and fails again as
+* the current comes up on a supply that cannot carry it.
+xrgt loose_tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, a fortieth of the replica diode
+xrgr loose_ref vsw loose_tail loose_tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the Y device: about 25 mV of offset
+xrgy loose y loose_tail loose_tail sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrgd loose_ref loose_ref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrgo loose loose_ref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhct head_tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhcr head_ref vsw head_tail head_tail sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhcs head_low rep_tail head_tail head_tail sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhcd head_ref head_ref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhco head_low head_ref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Weak pull-ups, as the sensor's, so that a comparator still without current reads as failing.
+* Without them BIAS_OK pulsed high for 30 ns at the release on a supply ramp.
+xrgu loose floor_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhcu head_low floor_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* BIAS GOOD
+* BIAS_OK is the NOR of sleep, the sensor and the two comparators, so it is low in
+* power-down and rises once, when the loop regulates with the replica in saturation. The
+* sensor keeps it low at the start of a wake, while the comparators are still without current. Gating inject_n with
+* active instead would glitch high for a gate delay as power-down ends.
+xokp1 ok_mid1 sleep VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xokp2 ok_mid2 loose ok_mid1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xokp3 ok_mid3 head_low ok_mid2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xokp4 ok sense ok_mid3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xokn1 ok sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as small as the NAND's, to keep the sense node light
+xokn2 ok head_low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xokn3 ok loose VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xokn4 ok sleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xobn1 ok_n ok VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xobp1 ok_n ok VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xobn2 BIAS_OK ok_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a 1x cell drives the 200 um route to the sequencer
+xobp2 BIAS_OK ok_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends

@@ -1,10 +1,10 @@
-.subckt frameflash_core VINP VINN VREFT VREFB VREF CLKP CLKN PD DP3 DN3 DP2 DN2 DP1 DN1 DP0 DN0 VDD VSS
+.subckt frameflash_core VINP VINN VREFT VREFB VREF CLKP CLKN PD BIAS_OK DP3 DN3 DP2 DN2 DP1 DN1 DP0 DN0 VDD VSS
 
 * REFERENCE LADDER
 xladder VREFT VREFB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VSS ladder
 
 * BIAS AND CLOCK
-xbias VREF PD VBN VCAS VDD VSS bias
+xbias VREF PD VBN VCAS BIAS_OK VDD VSS bias
 xclkbuf CLKP CLKN VBN VCAS CKSP CKSN CKEP CKEN VDD VSS clkbuf
 
 * SLICES

@@ -120,3 +120,35 @@ def test_crossings_find_falling_edges_of_a_clock():
 def test_sample_refuses_instants_outside():
     with pytest.raises(ValueError):
         adc.sample([0, 1], [0, 1], [2])
+
+
+def test_decided_spans_of_a_sine():
+    time = np.linspace(0, 2, 200001)
+    spans = adc.decided_spans(time, np.sin(2 * np.pi * time), 0.5)
+    # sin is beyond +-0.5 from 1/12 to 5/12 of each period, and below from 7/12 to 11/12
+    expected = np.array([[1, 5, 1], [7, 11, -1], [13, 17, 1], [19, 23, -1]]) / np.array([12, 12, 1])
+    assert np.allclose(spans, expected, atol=1e-6)
+
+
+def test_decided_spans_open_at_the_ends_stop_there():
+    time = np.linspace(0, 1, 1001)
+    spans = adc.decided_spans(time, np.cos(np.pi * time), 0.5)
+    assert np.allclose(spans, [[0, 1 / 3, 1], [2 / 3, 1, -1]], atol=1e-6)
+
+
+def test_swings_skip_a_dip_that_returns_to_the_same_side():
+    time = np.linspace(0, 10, 10001)
+    signal = np.where(time < 7, 0.3, -0.3)
+    signal[(time > 2) & (time < 3)] = 0.01  # undecided, then back high: no swing
+    instants, sides = adc.swings(time, signal, 0.05)
+    assert sides.tolist() == [-1]
+    assert instants[0] == pytest.approx(7.0, abs=2e-3)
+
+
+def test_decided_spans_refuse_garbled_input():
+    with pytest.raises(ValueError):
+        adc.decided_spans([0, 1, 2], [0.1, np.nan, 0.1], 0.05)
+    with pytest.raises(ValueError):
+        adc.decided_spans([0, 1, 2], [0.1, 0.2], 0.05)
+    with pytest.raises(ValueError):
+        adc.decided_spans([0, 1, 2], [0.1, 0.2, 0.3], 0.0)

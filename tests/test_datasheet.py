@@ -64,3 +64,38 @@ def test_spectrum_peaks_at_the_signal_bin():
     assert db.max() == 0
     with pytest.raises(ValueError):
         datasheet.spectrum_db(codes[:8])
+
+
+def test_wake_table_lists_each_corner_and_the_largest_in_either_order():
+    for first, second in ((4, 9), (9, 4)):
+        text = datasheet.wake_table({"tt": 5, "ss_cold": first, "ss_hot": 7, "ff_hot": second})
+        row = text.split("Least WAKE_COUNT")[1]
+        assert [line.strip("- ").strip() for line in row.splitlines()[1:]] == ["5", str(first), "7", str(second), "9"]
+
+
+def test_wake_table_says_none_where_no_count_serves():
+    text = datasheet.wake_table({"tt": 5, "ss_cold": 16, "ss_hot": 7, "ff_hot": 4})
+    row = text.split("Least WAKE_COUNT")[1]
+    assert [line.strip("- ").strip() for line in row.splitlines()[1:]] == ["5", "none", "7", "4", "none"]
+
+
+def test_wake_table_needs_every_corner():
+    with pytest.raises(ValueError, match="corners"):
+        datasheet.wake_table({"tt": 5, "ss_cold": 7, "ss_hot": 7})
+
+
+def test_least_wake_counts_come_from_each_corners_wake_run(tmp_path, monkeypatch):
+    from python import post
+    counts = {"tt": 5, "ss_cold": 7, "ss_hot": 6, "ff_hot": 4}
+
+    def judged(folder):
+        assert folder.parent == tmp_path / "wake"
+        return {"least_wake_count": counts[folder.name]}
+
+    monkeypatch.setattr(post, "wake", judged)
+    assert datasheet.least_wake_counts(tmp_path) == counts
+
+
+def test_least_wake_counts_fail_without_the_runs(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        datasheet.least_wake_counts(tmp_path)

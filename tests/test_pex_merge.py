@@ -25,7 +25,7 @@ def device(lines, name):
 def test_fingers_of_one_device_become_one_instance():
     out, devices_in, devices_out = pex_merge.merge(NETLIST.splitlines())
     assert (devices_in, devices_out) == (6, 4)
-    words = device(out, "X0")
+    words = device(out, "XA__Y__n1")
     assert words[1:6] == ["Y", "A", "n1", "VSS", "sky130_fd_pr__nfet_01v8"]
     params = dict(word.split("=") for word in words[6:])
     assert params["m"] == "3" and params["mult"] == "3"
@@ -34,7 +34,7 @@ def test_fingers_of_one_device_become_one_instance():
 
 def test_drain_and_source_areas_follow_the_swap():
     out, _, _ = pex_merge.merge(NETLIST.splitlines())
-    words = device(out, "X0")
+    words = device(out, "XA__Y__n1")
     params = dict(word.split("=") for word in words[6:])
     # The group's drain is the net whose name sorts first ("Y" before "n1"). X1 is written
     # with n1 as its drain, so its areas change sides: on Y 0.2, 0.2 (X1's as) and 0.2; on
@@ -48,12 +48,21 @@ def test_drain_and_source_areas_follow_the_swap():
 
 def test_other_lengths_resistors_and_capacitors_are_kept():
     out, _, _ = pex_merge.merge(NETLIST.splitlines())
-    x3 = device(out, "X3")
+    x3 = device(out, "XA__Y__n1__2")
     assert "l=0.3" in x3 and not any(word.startswith("m=") for word in x3)
     assert device(out, "X4")[-2:] == ["sky130_fd_pr__res_high_po_0p35", "l=5.06"]
-    assert device(out, "X5")[5] == "sky130_fd_pr__pfet_01v8"
+    assert device(out, "XB__VDD__Y")[5] == "sky130_fd_pr__pfet_01v8"
     assert "C0 Y VSS 1.5f" in out
     assert out[1].startswith(".subckt cell") and out[-1] == ".ends cell"
+
+
+def test_groups_are_named_after_labelled_nets_only():
+    unlabelled = NETLIST.replace("X5 Y B VDD", "X5 Y a_12_40# VDD")
+    out, _, _ = pex_merge.merge(unlabelled.splitlines())
+    assert device(out, "X5")[2] == "a_12_40#"
+    assert device(out, "XA__Y__n1")[2] == "A"
+    names = [line.split()[0] for line in out if line.startswith("X")]
+    assert len(names) == len({name.lower() for name in names})
 
 
 def test_a_garbled_parameter_fails():

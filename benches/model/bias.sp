@@ -18,7 +18,8 @@ vpd pd 0 pwl(0 {vdd} {release} {vdd} {release + 0.1n} 0)
 
 * BLOCK AND LOAD
 * Every unit tail gate on VBN, and the preamplifier and clock-buffer cascodes on VCAS.
-xbias vref pd vbn vcas vdd 0 bias
+xbias vref pd vbn vcas bias_ok vdd 0 bias
+cw_bias_ok bias_ok 0 20f $ route to the sequencer
 xload vbn 0 vbn_load
 cw_vcas vcas 0 1.2p
 

@@ -5,17 +5,26 @@ frameflash model: thresholds, track path, L1 regeneration and clock-to-output of
 .include spice/frameflash_core.spice
 
 * TIMELINE
-* The clock rests high for the first two parts, so every L1 tracks: a triangle over the full
-* input range gives the thresholds and the static transfer, then two periods of the
-* near-Nyquist sine give the track path. The clock then runs for seven samples.
+* The clock rests high through the triangle, so every L1 tracks: a triangle over the full
+* input range gives the thresholds and the static transfer. The clock then runs, first under
+* 32 samples of the near-Nyquist sine, which give the track path as the slices work, then
+* under seven samples of single levels and ramps after one idle sample.
 .param rate=500e6 period={1/rate}
 .param lsb=0.0625 span=0.56 sweep=6n
-.param amplitude=0.49 frequency={31/64*rate} sine_start={4*sweep + 0.5n} sine_stop={sine_start + 2/frequency}
-.param clock_start={sine_stop + 1n} samples=7 small=0.2m slope=0.75e9 vernier=24p
+.param sine_start={4*sweep + 1n} clock_start={sine_start + period/2} sine_samples=32 warm=4
+.param samples={sine_samples + 8} small=0.2m slope=0.75e9 vernier=24p
 .param stop={clock_start + (samples - 1)*period + 1.2n}
+
+* The sine's samples fall half a sample's phase step (360/128 degrees) away from those of the
+* sine deck's record, so the record is not among them. The sine is switched on and off at
+* its zero crossings, the last of them inside the idle sample.
+.param amplitude=0.49 frequency={31/64*rate} phase={17 + 360/128}
+.param sine_on={sine_start - phase/(360*frequency)}
+.param sine_off={sine_on + ceil((clock_start + (sine_samples - 1)*period + 0.8n - sine_on)*2*frequency)/(2*frequency)}
 .csparam rate={rate} span={span} sweep={sweep} amplitude={amplitude} frequency={frequency}
-.csparam sine_start={sine_start} sine_stop={sine_stop} clock_start={clock_start}
-.csparam samples={samples} small={small} slope={slope} vernier={vernier} stop={stop}
+.csparam phase={phase} sine_start={sine_start} sine_on={sine_on} sine_off={sine_off}
+.csparam clock_start={clock_start} sine_samples={sine_samples} warm={warm} samples={samples}
+.csparam small={small} slope={slope} vernier={vernier} stop={stop}
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -30,28 +39,30 @@ rpd pdsrc pd 100
 
 * CLOCK
 * A CML driver at 300 mV a side with 50 ps edges, high until the first falling edge at
-* clock_start.
+* clock_start. Sample n of the sine is taken on the edge that crosses at
+* sine_start + (n + 0.5) period + 25 ps, as in the sine deck.
 vclkp clkpsrc 0 pulse({vdd-0.15} {vdd-0.45} {clock_start} 50p 50p {period/2-50p} {period})
 vclkn clknsrc 0 pulse({vdd-0.45} {vdd-0.15} {clock_start} 50p 50p {period/2-50p} {period})
 rclkp clkpsrc clkp 50
 rclkn clknsrc clkn 50
 
 * INPUT
-* Triangle, then the sine from its negative peak, then one input a sample, each set just
-* after the sample before. Samples 1 to 4 ramp through the whole input range at the
-* near-Nyquist sine's steepest slope, up and down in turn, each crossing zero 24 ps later
-* against its own clock edge than the one before, so that their codes bracket the instant
-* at which the slices sample. Sample 0 lies half an LSB below slice 8's threshold. The last
-* ramp is cut short after its sample, so that the preamplifiers have settled when samples 5
-* and 6, 0.2 mV above and below slice 8's threshold, start L1's regeneration.
+* Triangle, then the sine, then one input a sample, each set just after the sample before.
+* Ramp samples 1 to 4 ramp through the whole input range at the near-Nyquist sine's steepest
+* slope, up and down in turn, each crossing zero 24 ps later against its own clock edge than
+* the one before, so that their codes bracket the instant at which the slices sample. Ramp
+* sample 0 lies half an LSB below slice 8's threshold. The last ramp is cut short after its
+* sample, so that the preamplifiers have settled when ramp samples 5 and 6, 0.2 mV above and
+* below slice 8's threshold, start L1's regeneration.
 .param half={lsb/2}
-.param edge0={clock_start + 25p}
+.param edge0={clock_start + (sine_samples + 1)*period + 25p}
 .param cross1={edge0 + 1*period + (1 - 2.5)*vernier}
 .param cross2={edge0 + 2*period + (2 - 2.5)*vernier}
 .param cross3={edge0 + 3*period + (3 - 2.5)*vernier}
 .param cross4={edge0 + 4*period + (4 - 2.5)*vernier}
-vtriangle triangle 0 pwl(0 {-span} {2*sweep} {span} {4*sweep} {-span} {sine_start} {-amplitude}
-+ {sine_stop} {-amplitude} {sine_stop + 50p} {-half}
+.csparam edge0={edge0}
+vtriangle triangle 0 pwl(0 {-span} {2*sweep} {span} {4*sweep} {-span} {4*sweep + 0.5n} 0
++ {sine_off} 0 {sine_off + 50p} {-half}
 + {edge0 + 0.55n} {-half} {edge0 + 0.6n} {-span}
 + {cross1 - span/slope} {-span} {cross1 + span/slope} {span}
 + {cross2 - span/slope} {span} {cross2 + span/slope} {-span}
@@ -59,7 +70,7 @@ vtriangle triangle 0 pwl(0 {-span} {2*sweep} {span} {4*sweep} {-span} {sine_star
 + {cross4 - span/slope} {span} {edge0 + 4*period + 0.5n} {slope*(cross4 - edge0 - 4*period - 0.5n)}
 + {edge0 + 4*period + 0.55n} {small}
 + {edge0 + 5*period + 0.55n} {small} {edge0 + 5*period + 0.6n} {-small})
-bsine sine 0 v = (time > sine_start && time < sine_stop) ? amplitude*(1 - cos(2*pi*frequency*(time - sine_start))) : 0
+bsine sine 0 v = (time > sine_on && time < sine_off) ? amplitude*sin(2*pi*frequency*(time - sine_start) + phase*pi/180) : 0
 ediff diff 0 value={v(triangle) + v(sine)}
 einp inpsrc 0 value={1.2 + v(diff)/2}
 einn innsrc 0 value={1.2 - v(diff)/2}
@@ -67,7 +78,8 @@ rinp inpsrc vinp 50
 rinn innsrc vinn 50
 
 * CONVERTER
-xcore vinp vinn vreft vrefb vref clkp clkn pd dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 vdd 0 frameflash_core
+xcore vinp vinn vreft vrefb vref clkp clkn pd bias_ok dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 vdd 0 frameflash_core
+cw_bias_ok bias_ok 0 20f $ route to the sequencer
 cl3p dp3 0 20f
 cl3n dn3 0 20f
 cl2p dp2 0 20f
@@ -131,6 +143,6 @@ wrdata slices.txt v(clkp)-v(clkn) v(xcore.cksp)-v(xcore.cksn) v(diff) v(vinp)-v(
 + v(xcore.xslice13.amp_p)-v(xcore.xslice13.amp_n)
 + v(xcore.xslice14.amp_p)-v(xcore.xslice14.amp_n)
 + v(xcore.xslice15.amp_p)-v(xcore.xslice15.amp_n)
-print rate span sweep amplitude frequency sine_start sine_stop clock_start samples small slope vernier > slices_stimulus.txt
+print rate span sweep amplitude frequency phase sine_start sine_on sine_off clock_start sine_samples warm samples edge0 small slope vernier > slices_stimulus.txt
 .endc
 .end
