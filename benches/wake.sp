@@ -35,7 +35,7 @@ rclkn clknsrc clkn 50
 
 .control
 save clkp clkn vinp vinn dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 ready xadc.pd xadc.xcore.vbn
-save xadc.xcore.cksp xadc.xcore.cksn
+save xadc.xcore.cksp xadc.xcore.cksn xadc.bias_ok
 run
 
 * BIAS SETTLING ON THE CONVERTER'S OWN VBN NET
@@ -57,7 +57,7 @@ set wr_vecnames
 * The slices' clock last: the post takes each sample's ideal code from the input that the
 * slices decide on, before the clock's falling crossing.
 wrdata wave.txt v(clkp)-v(clkn) v(vinp)-v(vinn) v(dp3)-v(dn3) v(dp2)-v(dn2) v(dp1)-v(dn1) v(dp0)-v(dn0) v(ready)
-+ v(xadc.xcore.cksp)-v(xadc.xcore.cksn)
++ v(xadc.xcore.cksp)-v(xadc.xcore.cksn) v(xadc.bias_ok)
 * PD and VBN for the datasheet's wake-up plot
 wrdata bias.txt v(xadc.pd) v(xadc.xcore.vbn)
 echo "vdd $&vsupply" > stimulus.txt

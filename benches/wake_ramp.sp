@@ -36,25 +36,17 @@ rclkn clknsrc clkn 50
 .control
 save clkp clkn vinp vinn dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 ready vdd xadc.pd xadc.bias_ok xadc.xcore.vbn xadc.xcore.cksp xadc.xcore.cksn
 run
+
+* SUPPLY AT BIAS_OK AND READY
 let half = vsupply/2
 meas tran ready_rise when v(ready)=$&half rise=1
 meas tran ok_rise when v(xadc.bias_ok)=$&half rise=1
-let last = length(v(xadc.xcore.vbn)) - 1
-let vbn_final = v(xadc.xcore.vbn)[last]
-let band = abs(v(xadc.xcore.vbn) - vbn_final) - 0.01*vbn_final
-meas tran settle_end when band=0 cross=last
-meas tran vdd_ok find v(vdd) at=ok_rise
-meas tran vdd_ready find v(vdd) at=ready_rise
-let ready_after_bias_ok_ns = (ready_rise - ok_rise)*1e9
-let vbn_settle_after_ready_ns = (settle_end - ready_rise)*1e9
-echo "ready_after_bias_ok_ns = $&ready_after_bias_ok_ns"
-echo "vbn_settle_after_ready_ns = $&vbn_settle_after_ready_ns"
-echo "bias_ok_vdd = $&vdd_ok"
-echo "ready_vdd = $&vdd_ready"
+meas tran bias_ok_vdd find v(vdd) at=ok_rise
+meas tran ready_vdd find v(vdd) at=ready_rise
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(clkp)-v(clkn) v(vinp)-v(vinn) v(dp3)-v(dn3) v(dp2)-v(dn2) v(dp1)-v(dn1) v(dp0)-v(dn0) v(ready) v(xadc.xcore.cksp)-v(xadc.xcore.cksn)
-wrdata bias.txt v(vdd) v(xadc.pd) v(xadc.bias_ok) v(xadc.xcore.vbn)
+wrdata wave.txt v(clkp)-v(clkn) v(vinp)-v(vinn) v(dp3)-v(dn3) v(dp2)-v(dn2) v(dp1)-v(dn1) v(dp0)-v(dn0) v(ready)
++ v(xadc.xcore.cksp)-v(xadc.xcore.cksn) v(xadc.bias_ok)
 echo "vdd $&vsupply" > stimulus.txt
 echo "release 0" >> stimulus.txt
 echo "full_scale 1.0" >> stimulus.txt

@@ -509,7 +509,12 @@ Attempts
      kicked VSW/2 by up to 50 mV as the comparators switched, and the bias took 12 ns longer
      to settle. A 46 kOhm resistor between VSW/2 and the comparators made it worse, because
      the comparators' own reference then rose to 0.59 V.
+   - With the NOR's input on the sense node, the release at ss, -40 C, 1.98 V with high
+     passives moved from 66.7 to 81 % of the unit current (row at most 75 %), because the
+     weak pfet charges every gate on that node.
 Fix
-   BIAS_OK is the NOR of sleep, the sensor and two small comparators (2 and 4 um pfet pairs on
-   5 uA): Y within about 25 mV of VSW/2, and the replica tails' drain above VSW/2. The bias
-   settles as before, and BIAS_OK rises once.
+   BIAS_OK is the NOR of sleep, the injector's drive (inject_n inverted) and two small
+   comparators (2 and 4 um pfet pairs on 5 uA): Y within about 25 mV of VSW/2, and the
+   replica tails' drain above VSW/2. Weak pull-ups hold each comparator failing until it has
+   current, and switches hold both failing in power-down. The sense node carries only the
+   NAND, as before, and the bias settles as before.

@@ -24,26 +24,34 @@ LSB = 1.0 / adc.LEVELS
 SINE = {"count": 64, "cycles": 31, "amplitude": 0.49, "phase_deg": 17.0, "warm": 8}
 LONG = dict(SINE, count=4096, cycles=1983)
 RAMP = {"steps": 18 * 64, "start": -9 * LSB, "step": LSB / 64, "warm": 8}
-OFFSET_SIGMA = 0.010
 DRAWS = 100
+# The offset sigma of the draws comes from the thresholds deck under the kit's mismatch at
+# these seeds, 15 slices a seed, against the same deck without mismatch.
+OFFSET_SEEDS = (1, 2)
 
 SLICE_COLUMNS = 4 + 1 + 4 + 2 * model_fit.SLICES
+# L1's sign this long after the slices' clock falls is the decision that L2 takes on.
+DECIDED_AFTER = 0.8e-9
 ERROR_LINE = re.compile(r"^\s*(error|fatal)|timestep too small|aborted|could not find", re.IGNORECASE)
 
 
 # DECKS
 
-def render(template, folder, header, netlist):
-    """The deck with the signoff header and netlist in place of their two markers."""
+def render(template, folder, header, netlist, name=None, control=()):
+    """The deck with the signoff header and netlist in place of their two markers, and the
+    `control` lines added at the end of its control block."""
     text = template.read_text()
     for marker in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if f".include {marker}" not in text:
             raise ValueError(f"{template} has no '.include {marker}' line")
+    if control and text.count("\n.endc\n") != 1:
+        raise ValueError(f"{template} has no single .endc line")
     title, _, rest = text.partition("\n")
     text = f"{title}\n* Written by python/model.py from {template}\n{rest}"
     text = text.replace(".include SIGNOFF_HEADER", f".include {header}")
     text = text.replace(".include SIGNOFF_NETLIST", f".include {netlist}")
-    deck = folder / template.name
+    text = text.replace("\n.endc\n", "".join(f"\n{line}" for line in control) + "\n.endc\n")
+    deck = folder / (name or template.name)
     deck.write_text(text)
     return deck
 
@@ -56,13 +64,64 @@ def run(command, folder, log):
         raise RuntimeError(f"{' '.join(map(str, command))} exited with {result.returncode}; see {folder / log}")
 
 
-def simulate(template, folder, header, netlist):
-    deck = render(template, folder, header, netlist)
+def simulate(template, folder, header, netlist, name=None, control=()):
+    deck = render(template, folder, header, netlist, name, control)
     log = deck.with_suffix(".log").name
     run(["ngspice", "-b", str(deck.resolve())], folder, log)
     for line in (folder / log).read_text(errors="replace").splitlines():
         if ERROR_LINE.search(line):
             raise RuntimeError(f"{deck.name}: {line.strip()}")
+    return deck
+
+
+# MISMATCH
+
+def mismatch_header(header, seed, path):
+    """A copy of the signoff header with the kit's mismatch switched on and drawn from `seed`.
+
+    The header must hold the kit's mismatch switch and the seed option once each, as signoff
+    writes them; anything else fails, so that no run goes without mismatch unnoticed.
+    """
+    text = pathlib.Path(header).read_text()
+    switch = re.findall(r"^\.param MC_MM_SWITCH=[01]$", text, re.MULTILINE)
+    option = re.findall(r"^\.option seed=\d+( .*)?$", text, re.MULTILINE)
+    if len(switch) != 1 or len(option) != 1:
+        raise ValueError(f"{header} does not set the mismatch switch and the seed once each")
+    text = re.sub(r"^\.param MC_MM_SWITCH=[01]$", ".param MC_MM_SWITCH=1", text, flags=re.MULTILINE)
+    text = re.sub(r"^\.option seed=\d+", f".option seed={int(seed)}", text, flags=re.MULTILINE)
+    pathlib.Path(path).write_text(text)
+    return path
+
+
+def has_mismatch(header):
+    """True if the header switches the kit's mismatch on."""
+    found = re.findall(r"^\.param MC_MM_SWITCH=([01])$", pathlib.Path(header).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{header} does not set the mismatch switch once")
+    return found[0] == "1"
+
+
+def probe_device(netlist, position=8):
+    """The ngspice name of a mismatch parameter of slice `position`'s first input device (gate
+    VINP), read from the slice's subcircuit in the netlist. It is the same instance under the
+    schematic's and the extracted names."""
+    text = pathlib.Path(netlist).read_text()
+    body = re.search(r"^\.subckt slice (.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if body is None:
+        raise ValueError(f"{netlist} holds no slice subcircuit")
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[0][0] in "xX" and words[2].upper() == "VINP" and "fet" in words[5]:
+            return f"@m.xcore.xslice{position}.{words[0].lower()}.m{words[5].lower()}[delvto]"
+    raise ValueError(f"{netlist}: no device of the slice has its gate on VINP")
+
+
+def read_probe(path):
+    """The value that a probe line printed, one "name = value" line."""
+    values = model_fit.read_printed(path)
+    if len(values) != 1:
+        raise ValueError(f"{path} holds {len(values)} values, expected one")
+    return next(iter(values.values()))
 
 
 # PARAMETERS
@@ -82,39 +141,53 @@ def measure_slices(folder):
     found, _ = model_fit.thresholds(time, pin, latch, rising, falling)
     gains = model_fit.transfer(time, pin, preamp, latch, found, rising, falling)
 
-    # Track path from the sine
-    start, stop = stimulus["sine_start"], stimulus["sine_stop"]
-    compare = start + 0.5 / stimulus["frequency"]
-    poles = model_fit.track_poles(time, pin, preamp, latch, found, gains, start, compare, stop + 0.5e-9)
-    source_tau = model_fit.source_pole(time, source, pin, start, compare, stop)
-
-    # Clocked samples: 0 primes, 1 to 4 ramp, 5 and 6 start L1 of slice 8 from a fraction of a mV
+    # Clock edges: the sine's samples, one idle sample, then the ramp samples 0 to 6
     period = 1.0 / stimulus["rate"]
     clocked = stimulus["clock_start"] - 0.5 * period
     falls = model_fit.falling_edges(time, clock, clocked)
     rises = adc.crossings(time[time >= clocked], clock[time >= clocked], rising=True)
     edges = model_fit.falling_edges(time, slice_clock, clocked)
+    slice_rises = adc.crossings(time[time >= clocked], slice_clock[time >= clocked], rising=True)
+    sine_samples, warm = int(stimulus["sine_samples"]), int(stimulus["warm"])
     samples = int(stimulus["samples"])
     if falls.size != samples or edges.size != samples:
         raise ValueError(f"the clock fell {falls.size} times at the pins and {edges.size} at the slices, expected {samples}")
-    measured = model_fit.thermometer_counts(time, latch, edges[1:5], 0.6e-9)
-    grid = np.arange(stop, edges[4] + 0.5 * period, 1e-12)
+    ramps = sine_samples + 1
+
+    # Track path from the sine as the slices work
+    step = 1e-12
+    grid = np.arange(stimulus["sine_on"], stimulus["sine_off"], step)
+    level = np.interp(grid, time, pin)
+    judged = grid >= edges[warm] - 0.5 * period
+    on_grid = np.column_stack([np.interp(grid, time, preamp[:, k]) for k in range(model_fit.SLICES)])
+    preamp_fit = model_fit.preamp_pole(grid, level, on_grid, found, gains, judged)
+    windows = model_fit.track_windows(slice_rises, edges, edges[warm - 1], edges[sine_samples - 1] + 0.2e-9)
+    latch_grid = np.column_stack([np.interp(grid, time, latch[:, k]) for k in range(model_fit.SLICES)])
+    track_fit = model_fit.track_pole(grid, on_grid, latch_grid, gains, windows)
+    source_tau = model_fit.source_pole(time, source, pin, stimulus["sine_on"], stimulus["sine_start"] + 2e-9,
+                                       stimulus["sine_off"])
+
+    # Sampling instant: every slice's decision on the sine's samples and on ramp samples 1 to 4
+    poles = {"preamp_tau": preamp_fit["preamp_tau"], "track_tau": track_fit["track_tau"]}
+    judged_edges = np.r_[warm:sine_samples, ramps + 1:ramps + 5]
+    measured = model_fit.measured_decisions(time, latch, edges[judged_edges], DECIDED_AFTER)
+    grid = np.arange(stimulus["sine_on"], edges[ramps + 4] + 0.5 * period, step)
     apertures = np.arange(0.05e-9, 0.5 * period, 2e-12)
-    counts = model_fit.clocked_counts(grid, np.interp(grid, time, pin), found, gains, poles,
-                                      falls[:5], rises[rises < falls[4]], apertures)
-    aperture, misses = model_fit.sampling_instant(counts[1:5], measured, apertures)
+    decided = model_fit.clocked_decisions(grid, np.interp(grid, time, pin), found, gains, poles,
+                                          falls[:ramps + 5], rises[rises < falls[ramps + 4]], apertures)
+    aperture, misses = model_fit.decision_instant(decided[judged_edges], measured, apertures)
     swing = gains["swing"]
     regen = [model_fit.regeneration(time, latch[:, 7], edges[n], edges[n] + 0.8e-9, swing / 15, swing / 5)
-             for n in (5, 6)]
+             for n in (ramps + 5, ramps + 6)]
 
     parameters = {f"threshold_{k + 1}": float(value) for k, value in enumerate(found)}
     parameters.update({
         "preamp_gain": gains["preamp_gain"],
         "preamp_limit": gains["preamp_limit"],
-        "preamp_tau": poles["preamp_tau"],
+        "preamp_tau": preamp_fit["preamp_tau"],
         "track_gain": gains["track_gain"],
         "swing": swing,
-        "track_tau": poles["track_tau"],
+        "track_tau": track_fit["track_tau"],
         "aperture": float(aperture),
         "regen_tau": float(np.mean(regen)),
         "resolve_v": 0.5 * swing,
@@ -122,20 +195,54 @@ def measure_slices(folder):
     })
     fit = {
         "source_tau": source_tau,
-        "preamp_rms": poles["preamp_rms"],
-        "track_rms": poles["track_rms"],
-        "track_lag": poles["track_lag"],
-        "unpaired": poles["unpaired"],
+        "preamp_delay": preamp_fit["preamp_delay"],
+        "preamp_rms": preamp_fit["preamp_rms"],
+        "track_rms": track_fit["track_rms"],
         "clock_delay": model_fit.clock_delay(time, clock, slice_clock, clocked),
         "aperture_misses": misses,
+        "aperture_decisions": int(measured.size),
     }
     return parameters, fit
 
 
 def measure_bias(folder):
+    """VBN's settling and BIAS_OK's rise, both from the release of power-down."""
     stimulus = model_fit.read_printed(folder / "bias_stimulus.txt")
-    time, columns = model_fit.read_columns(folder / "vbn.txt", 1)
-    return model_fit.settling(time, columns[:, 0], stimulus["release"])
+    time, columns = model_fit.read_columns(folder / "vbn.txt", 2)
+    settle = model_fit.settling(time, columns[:, 0], stimulus["release"])
+    release = model_fit.release_time(time, columns[:, 1], stimulus["supply"], stimulus["release"])
+    return settle, release
+
+
+def read_thresholds(path, stimulus_path):
+    stimulus = model_fit.read_printed(stimulus_path)
+    time, columns = model_fit.read_columns(path, 1 + model_fit.SLICES)
+    sweep = stimulus["sweep"]
+    found, _ = model_fit.thresholds(time, columns[:, 0], columns[:, 1:], (0.0, 2 * sweep), (2 * sweep, 4 * sweep))
+    return found
+
+
+def measure_offsets(folder, header, netlist, seeds=OFFSET_SEEDS):
+    """Every slice's offset under mismatch at each seed: its threshold less its threshold in the
+    same deck without mismatch. Results are (seeds, slices), in V."""
+    runs = {"nominal": header}
+    for seed in seeds:
+        runs[f"seed{seed}"] = mismatch_header(header, seed, folder / f"header_seed{seed}.spice")
+    found = {}
+    for name, run_header in runs.items():
+        simulate(DECKS / "thresholds.sp", folder, run_header, netlist, name=f"thresholds_{name}.sp")
+        for kind in ("thresholds", "thresholds_stimulus"):
+            (folder / f"{kind}.txt").replace(folder / f"{kind}_{name}.txt")
+        found[name] = read_thresholds(folder / f"thresholds_{name}.txt", folder / f"thresholds_stimulus_{name}.txt")
+    return np.array([found[f"seed{seed}"] - found["nominal"] for seed in seeds])
+
+
+def offset_sigma(offsets):
+    """One sigma of the offsets about their mean."""
+    values = np.ravel(offsets)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("too few offsets for a sigma")
+    return float(np.std(values, ddof=1))
 
 
 def write_parameters(path, parameters, corner):
@@ -212,19 +319,59 @@ def ramp_linearity(levels, codes):
 
 # FIGURES
 
-def main():
+def signoff_environment():
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
-            raise SystemExit(f"{name} is not set: the model bench runs under signoff")
+            raise SystemExit(f"{name} is not set: the bench runs under signoff")
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    return folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ.get("SIGNOFF_CORNER", "unknown")
 
-    simulate(DECKS / "slices.sp", folder, header, netlist)
+
+def characterise(folder, header, netlist, corner, control=()):
+    """The slices and bias decks, and the model's parameters from them in model_params.txt.
+    `control` lines go into the slices deck."""
+    simulate(DECKS / "slices.sp", folder, header, netlist, control=control)
     simulate(DECKS / "bias.sp", folder, header, netlist)
     parameters, fit = measure_slices(folder)
-    parameters["bias_settle"] = measure_bias(folder)
+    parameters["bias_settle"], parameters["bias_release"] = measure_bias(folder)
     write_parameters(folder / "model_params.txt", parameters, corner)
+    return parameters, fit
+
+
+def parameter_figures(parameters, fit):
+    figures = {f"threshold_{k}_mv": 1e3 * parameters[f"threshold_{k}"] for k in range(1, model_fit.SLICES + 1)}
+    figures.update({
+        "preamp_gain": parameters["preamp_gain"],
+        "preamp_limit_mv": 1e3 * parameters["preamp_limit"],
+        "preamp_tau_ps": 1e12 * parameters["preamp_tau"],
+        "preamp_delay_ps": 1e12 * fit["preamp_delay"],
+        "track_gain": parameters["track_gain"],
+        "swing_mv": 1e3 * parameters["swing"],
+        "track_tau_ps": 1e12 * parameters["track_tau"],
+        "aperture_ps": 1e12 * parameters["aperture"],
+        "aperture_misses": fit["aperture_misses"],
+        "aperture_decisions": fit["aperture_decisions"],
+        "clock_delay_ps": 1e12 * fit["clock_delay"],
+        "regen_tau_ps": 1e12 * parameters["regen_tau"],
+        "resolve_mv": 1e3 * parameters["resolve_v"],
+        "clk_to_q_ps": 1e12 * parameters["clk_to_q"],
+        "bias_settle_ns": 1e9 * parameters["bias_settle"],
+        "bias_release_ns": 1e9 * parameters["bias_release"],
+        "source_tau_ps": 1e12 * fit["source_tau"],
+        "preamp_fit_rms_mv": 1e3 * fit["preamp_rms"],
+        "track_fit_rms_mv": 1e3 * fit["track_rms"],
+    })
+    return figures
+
+
+def main():
+    folder, header, netlist, corner = signoff_environment()
+    if has_mismatch(header):
+        raise SystemExit("the model bench draws its own offsets and must run without mismatch samples")
+
+    parameters, fit = characterise(folder, header, netlist, corner)
+    offsets = measure_offsets(folder, header, netlist)
+    sigma = offset_sigma(offsets)
 
     program = build(folder)
     sine = dict(SINE, source_tau=fit["source_tau"])
@@ -239,7 +386,7 @@ def main():
     (folder / "offsets").mkdir(exist_ok=True)
     for seed in range(1, DRAWS + 1):
         _, codes = record(program, folder, f"offsets/seed{seed}", dict(sine, record="sine"),
-                          [f"+offset_sigma={OFFSET_SIGMA}", f"+seed={seed}"])
+                          [f"+offset_sigma={sigma:.9g}", f"+seed={seed}"])
         drawn.append(adc.enob(codes, SINE["cycles"]))
 
     figures = {
@@ -250,30 +397,12 @@ def main():
         "ramp_missing_codes": missing,
         "ramp_late_decisions": late,
         "ramp_wrong_decisions": wrong,
+        "offset_sigma_mv": 1e3 * sigma,
+        "offset_samples": int(offsets.size),
         "enob_offsets_mean": float(np.mean(drawn)),
         "enob_offsets_min": float(np.min(drawn)),
     }
-    figures.update({f"threshold_{k}_mv": 1e3 * parameters[f"threshold_{k}"] for k in range(1, model_fit.SLICES + 1)})
-    figures.update({
-        "preamp_gain": parameters["preamp_gain"],
-        "preamp_limit_mv": 1e3 * parameters["preamp_limit"],
-        "preamp_tau_ps": 1e12 * parameters["preamp_tau"],
-        "track_gain": parameters["track_gain"],
-        "swing_mv": 1e3 * parameters["swing"],
-        "track_tau_ps": 1e12 * parameters["track_tau"],
-        "aperture_ps": 1e12 * parameters["aperture"],
-        "aperture_misses": fit["aperture_misses"],
-        "clock_delay_ps": 1e12 * fit["clock_delay"],
-        "regen_tau_ps": 1e12 * parameters["regen_tau"],
-        "resolve_mv": 1e3 * parameters["resolve_v"],
-        "clk_to_q_ps": 1e12 * parameters["clk_to_q"],
-        "bias_settle_ns": 1e9 * parameters["bias_settle"],
-        "source_tau_ps": 1e12 * fit["source_tau"],
-        "preamp_fit_rms_ps": 1e12 * fit["preamp_rms"],
-        "track_fit_rms_ps": 1e12 * fit["track_rms"],
-        "track_fit_lag_ps": 1e12 * fit["track_lag"],
-        "track_fit_unpaired": fit["unpaired"],
-    })
+    figures.update(parameter_figures(parameters, fit))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -125,72 +125,19 @@ def transfer(time, level, preamp, latch, found, rising, falling, small=0.01):
 
 # TRACK PATH
 
-def track_chain(time, level, found, gains, preamp_taus, track_taus):
-    """Preamplifier and L1 outputs of every slice for a set of candidate poles.
+def soft_limit(value, limit):
+    """The preamplifier's steering: value near zero, `limit` at full steering."""
+    return limit * np.tanh(np.asarray(value, dtype=float) / limit)
 
-    The equations are those of the model: each slice's preamplifier clips
-    preamp_gain (v - threshold) at preamp_limit onto the pole preamp_tau, and L1 clips
-    track_gain p at swing onto the pole track_tau. `time` must be evenly spaced. The
-    candidates run along the first axis of the results, which are (candidates, time, slices).
-    """
+
+def even_step(time):
+    time = np.asarray(time, dtype=float)
+    if time.size < 2:
+        raise ValueError("the chain needs a waveform")
     step = time[1] - time[0]
-    if np.ptp(np.diff(time)) > 1e-6 * step:
+    if step <= 0 or np.ptp(np.diff(time)) > 1e-6 * step:
         raise ValueError("the chain needs an even time step")
-    preamp_taus = np.atleast_1d(np.asarray(preamp_taus, dtype=float))[:, None]
-    track_taus = np.atleast_1d(np.asarray(track_taus, dtype=float))[:, None]
-    decay_p = np.exp(-step / preamp_taus)
-    decay_l = np.exp(-step / track_taus)
-    drive = np.clip(gains["preamp_gain"] * (level[:, None] - found[None, :]), -gains["preamp_limit"], gains["preamp_limit"])
-    candidates = max(preamp_taus.shape[0], track_taus.shape[0])
-    p = np.broadcast_to(drive[0], (candidates, found.size)).copy()
-    y = np.clip(gains["track_gain"] * p, -gains["swing"], gains["swing"])
-    preamp = np.empty((candidates, time.size, found.size))
-    latch = np.empty_like(preamp)
-    for index in range(time.size):
-        p = drive[index] + (p - drive[index]) * decay_p
-        target = np.clip(gains["track_gain"] * p, -gains["swing"], gains["swing"])
-        y = target + (y - target) * decay_l
-        preamp[:, index] = p
-        latch[:, index] = y
-    return preamp, latch
-
-
-def paired_crossings(time, outputs):
-    """Zero crossings of each slice's output, rising and falling, as a list of arrays."""
-    return [adc.crossings(time, outputs[:, k], rising) for k in range(outputs.shape[1]) for rising in (True, False)]
-
-
-def timing_errors(found, measured, reach=0.5e-9):
-    """Differences between two sets of crossings, slice by slice, and how many were left over.
-
-    Each measured crossing is paired with the nearest found crossing within `reach`; a
-    crossing on either side without a partner is left over.
-    """
-    errors, left = [], 0
-    for a, b in zip(found, measured):
-        used = np.zeros(a.size, dtype=bool)
-        for t in b:
-            gap = np.abs(a - t)
-            gap[used] = np.inf
-            nearest = int(np.argmin(gap)) if a.size else -1
-            if nearest >= 0 and gap[nearest] <= reach:
-                used[nearest] = True
-                errors.append(a[nearest] - t)
-            else:
-                left += 1
-        left += int(np.count_nonzero(~used))
-    return np.array(errors), left
-
-
-def timing_error(found, measured, reach=0.5e-9, centred=False):
-    """RMS timing error between two sets of crossings; a crossing left over counts as
-    `reach`. With `centred`, the mean of the paired errors, a pure delay, is taken out first."""
-    errors, left = timing_errors(found, measured, reach)
-    if errors.size + left == 0:
-        raise ValueError("no crossings to compare")
-    if centred and errors.size:
-        errors = errors - np.mean(errors)
-    return float(np.sqrt((np.sum(errors ** 2) + left * reach ** 2) / (errors.size + left)))
+    return step
 
 
 def fit_pole(evaluate, low, high, points=25, rounds=3):
@@ -201,8 +148,8 @@ def fit_pole(evaluate, low, high, points=25, rounds=3):
         candidates = np.geomspace(low, high, points)
         errors = np.asarray(evaluate(candidates))
         if not np.any(np.isfinite(errors)):
-            raise ValueError("no candidate reproduces the measured crossings")
-        index = int(np.argmin(errors))
+            raise ValueError("no candidate reproduces the measurement")
+        index = int(np.nanargmin(errors))
         if index in (0, points - 1) and best is None:
             raise ValueError(f"the best time constant lies at the edge of {low:g} to {high:g} s")
         best = (candidates[index], errors[index])
@@ -211,42 +158,99 @@ def fit_pole(evaluate, low, high, points=25, rounds=3):
     return best
 
 
-def track_poles(time, level, preamp, latch, found, gains, start, compare, stop, step=1e-12):
-    """Preamplifier and L1 poles, and a pure delay after them, that reproduce the outputs' zero
-    crossings on a sine.
+def preamp_errors(time, level, preamp, found, gains, taus, delays, judged, band):
+    """RMS difference between the preamplifiers' outputs and the model's, for every pair of
+    candidate pole and input delay, over the judged samples at which |output| < band.
 
-    The chain runs on the input from `start`, and the crossings are compared from `compare`
-    to `stop`, once the chain's starting state has worn off. The poles are fitted to the
-    crossings' spread about their mean delay, and track_lag is what L1's crossings still lag
-    the chain's on average. Where the chain's peaks fall short of an outer threshold that L1
-    crosses, the crossings are left unpaired; more than a tenth of them fails.
+    The model's preamplifier steers soft_limit(preamp_gain (v - threshold), preamp_limit) onto
+    one pole, from an input `delay` late. `time` must be evenly spaced. Results are
+    (taus, delays).
     """
-    grid = np.arange(start, stop, step)
-    x = np.interp(grid, time, level)
-    judged = grid >= compare
-    measured = window(time, compare, stop)
-    measured_p = paired_crossings(time[measured], preamp[measured])
-    measured_l = paired_crossings(time[measured], latch[measured])
+    step = even_step(time)
+    taus = np.atleast_1d(np.asarray(taus, dtype=float))
+    shifts = np.round(np.atleast_1d(np.asarray(delays, dtype=float)) / step).astype(int)
+    if np.any(shifts < 0):
+        raise ValueError("a delay must not be negative")
+    decay = np.exp(-step / taus)[:, None, None]
+    drive = soft_limit(gains["preamp_gain"] * (level[:, None] - found[None, :]), gains["preamp_limit"])
+    p = np.broadcast_to(drive[0], (taus.size, shifts.size, found.size)).copy()
+    total = np.zeros((taus.size, shifts.size))
+    count = 0
+    for index in range(time.size):
+        now = drive[np.maximum(index - shifts, 0)]
+        p = now + (p - now) * decay
+        if judged[index]:
+            near = np.abs(preamp[index]) < band
+            total += np.sum(((p - preamp[index]) * near) ** 2, axis=2)
+            count += int(np.count_nonzero(near))
+    if count == 0:
+        raise ValueError("no preamplifier output passes near zero in the judged span")
+    return np.sqrt(total / count)
 
-    def preamp_error(candidates):
-        p, _ = track_chain(grid, x, found, gains, candidates, [step])
-        return [timing_error(paired_crossings(grid[judged], p[c, judged]), measured_p, centred=True)
-                for c in range(len(candidates))]
 
-    preamp_tau, preamp_rms = fit_pole(preamp_error, 10e-12, 2e-9)
+def preamp_pole(time, level, preamp, found, gains, judged, band=0.15, delays=np.arange(0, 61e-12, 5e-12)):
+    """The preamplifiers' pole and the input delay in front of it that reproduce their outputs
+    near zero best, and the RMS difference there. The pole is searched on closing grids for
+    every delay at once."""
+    delays = np.asarray(delays, dtype=float)
+    low, high, best = 20e-12, 2e-9, None
+    for round_ in range(3):
+        taus = np.geomspace(low, high, 25)
+        errors = preamp_errors(time, level, preamp, found, gains, taus, delays, judged, band)
+        t, d = np.unravel_index(int(np.argmin(errors)), errors.shape)
+        if round_ == 0 and t in (0, taus.size - 1):
+            raise ValueError(f"the best preamplifier pole lies at the edge of {low:g} to {high:g} s")
+        best = (float(taus[t]), float(delays[d]), float(errors[t, d]))
+        ratio = (high / low) ** (1.0 / 24)
+        low, high = taus[t] / ratio, taus[t] * ratio
+    if best[1] == delays[-1]:
+        raise ValueError("the best preamplifier delay lies at the top of its candidates")
+    return {"preamp_tau": best[0], "preamp_delay": best[1], "preamp_rms": best[2]}
 
-    def latch_error(candidates):
-        _, y = track_chain(grid, x, found, gains, [preamp_tau], candidates)
-        return [timing_error(paired_crossings(grid[judged], y[c, judged]), measured_l, centred=True)
-                for c in range(len(candidates))]
 
-    track_tau, track_rms = fit_pole(latch_error, 5e-12, 2e-9)
-    _, y = track_chain(grid, x, found, gains, [preamp_tau], [track_tau])
-    errors, left = timing_errors(paired_crossings(grid[judged], y[0, judged]), measured_l)
-    if left > 0.1 * (errors.size + left):
-        raise ValueError(f"the fitted chain leaves {left} of {errors.size + left} crossings of L1 unpaired")
-    return {"preamp_tau": float(preamp_tau), "track_tau": float(track_tau), "track_lag": float(-np.mean(errors)),
-            "preamp_rms": float(preamp_rms), "track_rms": float(track_rms), "unpaired": left}
+def track_windows(rises, falls, start, stop, settle=0.3e-9, past=0.1e-9):
+    """(start, stop) of each whole track phase of L1 between `start` and `stop`: from `settle`
+    after the slices' clock rises to `past` after it falls."""
+    windows = []
+    for rise in rises[(rises >= start) & (rises < stop)]:
+        later = falls[falls > rise]
+        if later.size and later[0] + past <= stop:
+            windows.append((rise + settle, later[0] + past))
+    if len(windows) < 2:
+        raise ValueError("fewer than two whole track phases to judge")
+    return windows
+
+
+def track_errors(time, preamp, latch, gains, windows, taus, band):
+    """RMS difference between L1's outputs and the model's L1 while tracking, L1 driven by the
+    measured preamplifier outputs and started from the measured L1 in each window, for each
+    candidate pole, where |L1| < band. `time` must be evenly spaced."""
+    step = even_step(time)
+    taus = np.atleast_1d(np.asarray(taus, dtype=float))
+    first = np.array([int(np.searchsorted(time, start)) for start, _ in windows])
+    length = min(int(np.searchsorted(time, stop)) - index for index, (_, stop) in zip(first, windows))
+    if length < 2 or first[-1] + length > time.size:
+        raise ValueError("a track window lies outside the waveform")
+    decay = np.exp(-step / taus)[:, None, None]
+    y = np.broadcast_to(latch[first], (taus.size,) + latch[first].shape).copy()
+    total = np.zeros(taus.size)
+    count = 0
+    for offset in range(1, length):
+        index = first + offset
+        target = np.clip(gains["track_gain"] * preamp[index], -gains["swing"], gains["swing"])
+        y = target + (y - target) * decay
+        near = np.abs(latch[index]) < band
+        total += np.sum(((y - latch[index]) * near) ** 2, axis=(1, 2))
+        count += int(np.count_nonzero(near))
+    if count == 0:
+        raise ValueError("L1 never passes near zero while tracking")
+    return np.sqrt(total / count)
+
+
+def track_pole(time, preamp, latch, gains, windows, band=0.15):
+    """L1's pole while the clock runs, and the RMS difference it leaves."""
+    tau, rms = fit_pole(lambda taus: track_errors(time, preamp, latch, gains, windows, taus, band), 10e-12, 2e-9)
+    return {"track_tau": float(tau), "track_rms": float(rms)}
 
 
 def source_pole(time, source, pin, start, compare, stop, step=0.5e-12):
@@ -278,59 +282,65 @@ def falling_edges(time, clock, after):
     return adc.crossings(time[mask], clock[mask], rising=False)
 
 
-def thermometer_counts(time, outputs, edges, after):
-    """How many slices decided high on each edge: their outputs' signs `after` it."""
-    return np.array([int(np.count_nonzero(np.array([np.interp(edge + after, time, outputs[:, k])
-                                                     for k in range(outputs.shape[1])]) > 0)) for edge in edges])
+def measured_decisions(time, outputs, edges, after):
+    """Each slice's decision on each edge: the sign of its output `after` the edge. Results
+    are (edges, slices)."""
+    return np.array([[np.interp(edge + after, time, outputs[:, k]) > 0 for k in range(outputs.shape[1])]
+                     for edge in edges])
 
 
-def clocked_counts(time, level, found, gains, poles, falls, rises, apertures):
-    """The model's thermometer counts on each falling edge, for each candidate aperture.
+def clocked_decisions(time, level, found, gains, poles, falls, rises, apertures):
+    """The model's decisions on each falling edge, for each candidate aperture.
 
     The model's equations on an even time grid: the preamplifiers always follow the input, L1
     tracks from `aperture` after a rise of the clock to `aperture` after its fall, decides on
     its sign there and starts its next track from its full swing. The run starts tracking.
-    Results are (edges, candidates).
+    Results are (edges, candidates, slices).
     """
-    step = time[1] - time[0]
-    if np.ptp(np.diff(time)) > 1e-6 * step:
-        raise ValueError("the model needs an even time step")
+    step = even_step(time)
     apertures = np.asarray(apertures, dtype=float)
     decay_p = np.exp(-step / poles["preamp_tau"])
     decay_l = np.exp(-step / poles["track_tau"])
-    gain, limit, track_gain, swing = gains["preamp_gain"], gains["preamp_limit"], gains["track_gain"], gains["swing"]
-    p = np.clip(gain * (level[0] - found), -limit, limit)
+    track_gain, swing = gains["track_gain"], gains["swing"]
+    drive = soft_limit(gains["preamp_gain"] * (level[:, None] - found[None, :]), gains["preamp_limit"])
+    p = drive[0].copy()
     y = np.tile(np.clip(track_gain * p, -swing, swing), (apertures.size, 1))
     tracking = np.ones(apertures.size, dtype=bool)
-    counts = np.full((len(falls), apertures.size), -1)
+    decided = np.zeros((len(falls), apertures.size, found.size), dtype=bool)
+    taken = np.zeros((len(falls), apertures.size), dtype=bool)
     events = {}
     for kind, edges in (("rise", rises), ("fall", falls)):
         for e, edge in enumerate(edges):
             for a, index in enumerate(np.round((edge + apertures - time[0]) / step).astype(int)):
                 events.setdefault(int(index), []).append((kind, e, a))
     for index in range(time.size):
-        drive = np.clip(gain * (level[index] - found), -limit, limit)
-        p = drive + (p - drive) * decay_p
+        p = drive[index] + (p - drive[index]) * decay_p
         target = np.clip(track_gain * p, -swing, swing)
         y[tracking] = target + (y[tracking] - target) * decay_l
         for kind, e, a in events.get(index, ()):
             if kind == "rise":
                 tracking[a] = True
             elif tracking[a]:
-                decided = y[a] > 0
-                counts[e, a] = int(np.count_nonzero(decided))
-                y[a] = np.where(decided, swing, -swing)
+                decided[e, a] = y[a] > 0
+                taken[e, a] = True
+                y[a] = np.where(decided[e, a], swing, -swing)
                 tracking[a] = False
-    return counts
+    if not np.all(taken):
+        raise ValueError("an edge was not sampled for every candidate aperture")
+    return decided
 
 
-def sampling_instant(counts, measured, apertures):
-    """The middle of the longest run of candidate apertures whose counts agree with the
-    measured ones on the most edges, and how many edges disagree there."""
-    counts, measured = np.asarray(counts), np.asarray(measured)
-    if counts.shape[0] != measured.size or np.any(counts < 0):
-        raise ValueError("every edge needs a count for every candidate")
-    agree = np.sum(counts == measured[:, None], axis=0)
+def decision_instant(decided, measured, apertures):
+    """The middle of the longest run of candidate apertures whose decisions agree with the
+    measured ones most often, and how many decisions disagree there.
+
+    `decided` is (edges, candidates, slices) and `measured` (edges, slices).
+    """
+    decided, measured = np.asarray(decided, dtype=bool), np.asarray(measured, dtype=bool)
+    if decided.ndim != 3 or measured.shape != (decided.shape[0], decided.shape[2]) \
+            or decided.shape[1] != len(apertures):
+        raise ValueError("every edge needs a decision of every slice for every candidate")
+    agree = np.sum(decided == measured[:, None, :], axis=(0, 2))
     best = agree == agree.max()
     runs, start = [], None
     for index, flag in enumerate(np.append(best, False)):
@@ -340,7 +350,7 @@ def sampling_instant(counts, measured, apertures):
             runs.append((index - start, start, index - 1))
             start = None
     length, first, last = max(runs)
-    if first == 0 or last == apertures.size - 1:
+    if first == 0 or last == len(apertures) - 1:
         raise ValueError("the best apertures reach the edge of the candidates")
     return 0.5 * (apertures[first] + apertures[last]), int(measured.size - agree.max())
 
@@ -394,6 +404,20 @@ def regeneration(time, latch, edge, stop, low, high):
         i = above[0]
         times.append(np.interp(level, [y[i - 1], y[i]], [t[i - 1], t[i]]))
     return float((times[1] - times[0]) / np.log(high / low))
+
+
+def release_time(time, signal, supply, start):
+    """Time from `start` until a logic output rises through half the supply, to stay high.
+    It must be low from the beginning up to `start`."""
+    level = 0.5 * supply
+    before = time <= start
+    if not np.any(before) or np.any(signal[before] >= level):
+        raise ValueError("the output is not low before the release")
+    rises = adc.crossings(time, signal - level, rising=True)
+    falls = adc.crossings(time, signal - level, rising=False)
+    if rises.size != 1 or falls.size != 0 or signal[-1] < level:
+        raise ValueError(f"the output rose {rises.size} times and fell {falls.size} times, expected one rise")
+    return float(rises[0] - start)
 
 
 def settling(time, signal, start, band=0.01):

@@ -7,7 +7,7 @@ by their position after time, whatever their names:
 | Bench | Columns after time |
 |---|---|
 | ramp, sine | CLKP-CLKN at the pins, VINP-VINN, DP3-DN3, DP2-DN2, DP1-DN1, DP0-DN0 |
-| wake | the same six, then READY, then the slices' clock CKSP-CKSN of the core |
+| wake | the same six, then READY, the slices' clock CKSP-CKSN of the core and BIAS_OK |
 
 The wake post needs the stimulus keys vdd, release, full_scale, wake_count and seq_period.
 READY is timed from release to its crossing of vdd/2, so a bench that ramps the supply
@@ -36,7 +36,7 @@ import numpy as np
 from python import adc
 
 COLUMNS = ("clock", "input", "bit3", "bit2", "bit1", "bit0")
-WAKE_COLUMNS = COLUMNS + ("ready", "slice_clock")
+WAKE_COLUMNS = COLUMNS + ("ready", "slice_clock", "bias_ok")
 BIT_COLUMNS = COLUMNS[2:]
 LATENCY = 2  # falling edges from a sample to the end of its output period
 DECIDED = 0.05  # V of a bit, or of CKS, that counts as decided
@@ -172,21 +172,26 @@ def exact_code_errors(levels, found, full_scale, margin=EXACT_MARGIN):
     return int(np.count_nonzero(clear & (found != ideal_codes(levels, full_scale))))
 
 
-def least_wake_count(taken, errors, ready_time, wake_count, seq_period, limit=1.0, least_samples=8):
+def least_wake_count(taken, errors, ready_time, wake_count, seq_period, bias_ok_time, limit=1.0,
+                     least_samples=8):
     """Least WAKE_COUNT after which every sample is within `limit` LSB.
 
-    READY rises exactly WAKE_COUNT SEQCLK periods after PD falls, so with the count run it
-    would have risen at ready_time + (k - wake_count) * seq_period for count k. The samples
-    taken from then on must all be within the limit. 16, beyond the pins' range, means that
-    no count does.
+    READY rises WAKE_COUNT SEQCLK periods after PD falls, but never before the second SEQCLK
+    edge after BIAS_OK rises. With the count run it would have risen on the edges of the run,
+    at ready_time + (k - wake_count) * seq_period for count k or on that second edge,
+    whichever is later. The samples taken from then on must all be within the limit. 16,
+    beyond the pins' range, means that no count does.
     """
     taken, errors = np.asarray(taken, dtype=float), np.asarray(errors, dtype=float)
     if taken.size != errors.size or taken.size == 0:
         raise ValueError("sample instants and errors differ in number or are empty")
     if not 0 <= wake_count <= 15 or seq_period <= 0:
         raise ValueError("the count must lie in 0 to 15 and the period be positive")
+    if not bias_ok_time <= ready_time:
+        raise ValueError("READY rose before BIAS_OK")
+    earliest = ready_time + (np.floor((bias_ok_time - ready_time) / seq_period) + 2) * seq_period
     for count in range(16):
-        after = taken >= ready_time + (count - wake_count) * seq_period
+        after = taken >= max(ready_time + (count - wake_count) * seq_period, earliest)
         if after.sum() < least_samples:
             raise ValueError(f"only {after.sum()} samples follow READY at count {count}")
         if np.max(errors[after]) <= limit:
@@ -296,6 +301,10 @@ def wake(folder):
     ready = adc.crossings(time, wave["ready"] - vdd / 2, rising=True)
     if ready.size != 1:
         raise ValueError(f"READY rose {ready.size} times, expected once")
+    bias_ok = adc.crossings(time, wave["bias_ok"] - vdd / 2, rising=True)
+    bias_ok = bias_ok[bias_ok <= ready[0]]
+    if bias_ok.size == 0:
+        raise ValueError("READY rose before BIAS_OK")
     edges, taken, levels, codes, errors, delay, misses = wake_samples(time, wave, full_scale, ready[0])
     after = edges >= ready[0]
     count = int(after.sum())
@@ -307,10 +316,11 @@ def wake(folder):
         raise ValueError("the slices' clock did not fall on every sample after READY")
     return {
         "ready_ns": (ready[0] - release) * 1e9,
+        "ready_after_bias_ok_ns": (ready[0] - bias_ok[-1]) * 1e9,
         "code_error_lsb": float(np.max(errors[after])),
         "exact_code_errors": exact_code_errors(levels[after], codes[after], full_scale),
         "samples_after_ready": count,
-        "least_wake_count": least_wake_count(edges, errors, ready[0], wake_count, seq_period),
+        "least_wake_count": least_wake_count(edges, errors, ready[0], wake_count, seq_period, bias_ok[-1]),
         "cks_delay_ps": float(np.mean(taken[after] + delay - edges[after])) * 1e12,
         "track_delay_ps": delay * 1e12,
         "track_fit_error_lsb": misses,

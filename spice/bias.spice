@@ -96,13 +96,13 @@ xri3 inject2 VBN VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 
 * REGULATION AND HEADROOM
 * On a slow supply ramp the sensor releases with VDD at 0.9 to 1.3 V, before the gates have
-* the headroom to decide. Two comparators, each the OTA's pfet pair at a fortieth of its
-* current, hold BIAS_OK low until then. The first passes once Y is within about 25 mV of
-* VSW/2 (the replica at 85 % of its current or more); its VSW/2 device is twice as wide,
-* which sets that offset in weak inversion. The second passes once the replica tails' drain,
-* which every cascoded and latch tail follows, stands above VSW/2 (about 70 mV over VDSAT).
-* The second alone passes at release, while the current is still low, and fails again as
-* the current comes up on a supply that cannot carry it.
+* the headroom to decide. Two comparators hold BIAS_OK low until then. The first passes once
+* Y is within about 25 mV of VSW/2 (the replica at 85 % of its current or more); its VSW/2
+* device is twice as wide, which sets that offset in weak inversion. The second passes once
+* the replica tails' drain, which every cascoded and latch tail follows, stands above VSW/2
+* (about 70 mV over VDSAT). The second alone passes at release, while the current is still
+* low, and fails again as the current comes up on a supply that cannot carry it. The pairs
+* are small because their gate charge kicks VSW/2, which the OTA takes as its reference.
 xrgt loose_tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, a fortieth of the replica diode
 xrgr loose_ref vsw loose_tail loose_tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the Y device: about 25 mV of offset
 xrgy loose y loose_tail loose_tail sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -113,21 +113,29 @@ xhcr head_ref vsw head_tail head_tail sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 
 xhcs head_low rep_tail head_tail head_tail sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhcd head_ref head_ref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhco head_low head_ref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Weak pull-ups, as the sensor's, so that a comparator still without current reads as failing.
-* Without them BIAS_OK pulsed high for 30 ns at the release on a supply ramp.
+
+* Weak pull-ups, as the sensor's, so that a comparator still without current reads as failing,
+* and switches that hold both failing in power-down. Without them BIAS_OK pulsed high for
+* 30 ns at the release on a supply ramp.
 xrgu loose floor_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhcu head_low floor_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrgh loose active VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhch head_low active VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIAS GOOD
-* BIAS_OK is the NOR of sleep, the sensor and the two comparators, so it is low in
+* BIAS_OK is the NOR of sleep, the injector's drive and the two comparators, so it is low in
 * power-down and rises once, when the loop regulates with the replica in saturation. The
-* sensor keeps it low at the start of a wake, while the comparators are still without current. Gating inject_n with
-* active instead would glitch high for a gate delay as power-down ends.
+* injector's drive is taken from inject_n, not from the sensor, because every gate on the
+* sense node delays the release (a second gate there moved it from 66.7 to 81 % at ss, -40 C,
+* 1.98 V with high passives). The comparators are held failing in power-down, so the race
+* between sleep falling and the injector turning on cannot pass a pulse.
+xinjp injecting inject_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinjn injecting inject_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xokp1 ok_mid1 sleep VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xokp2 ok_mid2 loose ok_mid1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xokp3 ok_mid3 head_low ok_mid2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xokp4 ok sense ok_mid3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xokn1 ok sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as small as the NAND's, to keep the sense node light
+xokp4 ok injecting ok_mid3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xokn1 ok injecting VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xokn2 ok head_low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xokn3 ok loose VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xokn4 ok sleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -199,6 +199,7 @@ WAKE_PERIODS = 48  # edges at 0.5 to 94.5 ns, of which the last two show no code
 SLICE_DELAY = 0.3e-9
 TRACK = 0.36e-9
 READY = 40.1e-9
+BIAS_OK = 30.3e-9
 WAKE_STIMULUS = "vdd 1.8\nfull_scale 1.0\nrelease 1e-9\nwake_count 3\nseq_period 2e-9\n"
 
 
@@ -213,7 +214,8 @@ def wake_codes(planted=None):
     return codes
 
 
-def wake_run(decided_from=18, slice_delay=SLICE_DELAY, ready=None, vdd=1.8, planted=None, cks_from=0.0):
+def wake_run(decided_from=18, slice_delay=SLICE_DELAY, ready=None, vdd=1.8, planted=None, cks_from=0.0,
+             bias_ok=BIAS_OK):
     """Waves of a wake run of an ideal converter sampling at the slices' clock, with its bits
     undecided for the samples before `decided_from`; `planted` maps samples to codes."""
     time = np.linspace(0, WAKE_PERIODS * PERIOD, WAKE_PERIODS * 200 + 1)
@@ -226,7 +228,7 @@ def wake_run(decided_from=18, slice_delay=SLICE_DELAY, ready=None, vdd=1.8, plan
     slice_clock = 0.3 * np.cos(2 * np.pi * (time - slice_delay) / PERIOD)
     slice_clock[time < cks_from] = 0.0
     ready = np.where(time > READY, vdd, 0.0) if ready is None else ready(time)
-    return time, [clock, wake_input(time), *bits, ready, slice_clock]
+    return time, [clock, wake_input(time), *bits, ready, slice_clock, np.where(time > bias_ok, vdd, 0.0)]
 
 
 def save_wake(folder, waves, extra=WAKE_STIMULUS):
@@ -396,36 +398,48 @@ def test_least_wake_count_after_the_last_bad_sample():
     errors = np.zeros(TAKEN.size)
     errors[:12] = np.inf  # undecided until 22 ns
     # READY rose at 30 ns with count 13 and a 1 ns SEQCLK, so count k rises at 17 + k ns.
-    assert post.least_wake_count(TAKEN, errors, 30e-9, 13, 1e-9) == 6  # 23 ns, after 22 ns
+    assert post.least_wake_count(TAKEN, errors, 30e-9, 13, 1e-9, 0.0) == 6  # 23 ns, after 22 ns
     errors[15] = 2.0  # one sample 2 LSB off at 30 ns
-    assert post.least_wake_count(TAKEN, errors, 30e-9, 13, 1e-9) == 14  # 31 ns
+    assert post.least_wake_count(TAKEN, errors, 30e-9, 13, 1e-9, 0.0) == 14  # 31 ns
 
 
 def test_least_wake_count_takes_the_limit_inclusive_in_either_order():
     errors = np.zeros(TAKEN.size)
     errors[5], errors[10] = 1.0, 3.0
-    assert post.least_wake_count(TAKEN, errors, 20e-9, 10, 1e-9) == 11  # after 20 ns
+    assert post.least_wake_count(TAKEN, errors, 20e-9, 10, 1e-9, 0.0) == 11  # after 20 ns
     errors[5], errors[10] = 3.0, 1.0
-    assert post.least_wake_count(TAKEN, errors, 20e-9, 10, 1e-9) == 1  # after 10 ns
+    assert post.least_wake_count(TAKEN, errors, 20e-9, 10, 1e-9, 0.0) == 1  # after 10 ns
 
 
 def test_least_wake_count_scales_with_the_period():
     errors = np.zeros(TAKEN.size)
     errors[:6] = np.inf  # undecided until 10 ns
-    assert post.least_wake_count(TAKEN, errors, 40e-9, 13, 2e-9) == 0  # 14 ns
-    assert post.least_wake_count(TAKEN, errors, 60e-9, 13, 4e-9) == 1  # 8 ns, then 12 ns
+    assert post.least_wake_count(TAKEN, errors, 40e-9, 13, 2e-9, 0.0) == 0  # 14 ns
+    assert post.least_wake_count(TAKEN, errors, 60e-9, 13, 4e-9, 0.0) == 1  # 8 ns, then 12 ns
+
+
+def test_least_wake_count_waits_for_bias_ok():
+    errors = np.zeros(TAKEN.size)
+    errors[:14] = np.inf  # undecided until 26 ns
+    # READY rose at 30 ns with count 13 and a 1 ns SEQCLK; BIAS_OK rose at 25.5 ns, so no
+    # count raises READY before the second edge after it, at 27 ns.
+    assert post.least_wake_count(TAKEN, errors, 30e-9, 13, 1e-9, 25.5e-9) == 0
+    errors[14] = 2.0  # 2 LSB off at 28 ns
+    assert post.least_wake_count(TAKEN, errors, 30e-9, 13, 1e-9, 25.5e-9) == 12  # 29 ns
+    with pytest.raises(ValueError, match="before BIAS_OK"):
+        post.least_wake_count(TAKEN, errors, 30e-9, 13, 1e-9, 31e-9)
 
 
 def test_least_wake_count_refuses_bad_input():
     errors = np.zeros(TAKEN.size)
     with pytest.raises(ValueError, match="differ"):
-        post.least_wake_count(TAKEN, errors[:-1], 30e-9, 13, 1e-9)
+        post.least_wake_count(TAKEN, errors[:-1], 30e-9, 13, 1e-9, 0.0)
     with pytest.raises(ValueError, match="0 to 15"):
-        post.least_wake_count(TAKEN, errors, 30e-9, 16, 1e-9)
+        post.least_wake_count(TAKEN, errors, 30e-9, 16, 1e-9, 0.0)
     with pytest.raises(ValueError, match="samples follow"):
-        post.least_wake_count(TAKEN, errors, 120e-9, 0, 1e-9)
+        post.least_wake_count(TAKEN, errors, 120e-9, 0, 1e-9, 0.0)
     errors[-1] = np.inf
-    assert post.least_wake_count(TAKEN, errors, 30e-9, 13, 1e-9) == 16
+    assert post.least_wake_count(TAKEN, errors, 30e-9, 13, 1e-9, 0.0) == 16
 
 
 # FILES

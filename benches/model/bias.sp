@@ -1,11 +1,11 @@
-frameflash model: bias settling after power-down release
+frameflash model: bias settling and BIAS_OK after power-down release
 
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
 .include benches/vbn_load.spice
 
 .param release=20n stop=320n
-.csparam release={release} stop={stop}
+.csparam release={release} stop={stop} supply={vdd}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -24,11 +24,11 @@ xload vbn 0 vbn_load
 cw_vcas vcas 0 1.2p
 
 .control
-save vbn
+save vbn bias_ok
 tran 0.05n $&stop 0 0.2n
 set wr_singlescale
 set wr_vecnames
-wrdata vbn.txt v(vbn)
-print release stop > bias_stimulus.txt
+wrdata vbn.txt v(vbn) v(bias_ok)
+print release stop supply > bias_stimulus.txt
 .endc
 .end

@@ -22,10 +22,10 @@ module model_tb;
 
   real pin, held;
   real vinp, vinn;
-  logic clk, pd;
+  logic clk, pd, bias_ok;
   logic [3:0] d;
 
-  frameflash_model model (.vinp, .vinn, .clk, .pd, .d);
+  frameflash_model model (.vinp, .vinn, .clk, .pd, .d, .bias_ok);
 
   function automatic real source(real t);
     real index, share;
