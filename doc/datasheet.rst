@@ -168,41 +168,75 @@ Wake-up timing
 .. image:: wake_tt.png
 
 EN is synchronised in two SEQCLK flops; PD falls straight from the second, 20 to 30 ns after
-EN rises, and the bias starts. READY rises exactly WAKE_COUNT SEQCLK cycles after PD falls.
-The wake bench (transistors, the sequencer's logic in the simulator) runs with WAKE_COUNT 13:
-READY comes 151.0 to 151.1 ns after EN at every corner, with at most 1 LSB of code error after
-it. From the same runs, the least count after which every later sample is within 1 LSB:
+EN rises, and the bias starts. The bias block raises BIAS_OK once its loop regulates with the
+replica in saturation (Y within about 25 mV of VSW/2 and the replica tails' drain above
+VSW/2, after the start-up has released). READY rises WAKE_COUNT SEQCLK cycles after PD falls
+or on the second SEQCLK edge after BIAS_OK rises, whichever is later, and falls with EN.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - Least WAKE_COUNT
-     - 5
-     - 7
-     - 7
-     - 4
+   * - Condition
+     - READY
+     - PD
+   * - BIAS_OK high before the count ends
+     - rises WAKE_COUNT cycles after PD falls (with PD for a count of 0)
+     - follows EN
+   * - BIAS_OK high after the count ends
+     - rises on the second SEQCLK edge after BIAS_OK rises
+     - follows EN
+   * - BIAS_OK falls while EN is high
+     - falls on the second SEQCLK edge after it, and rises again on the second edge after
+       BIAS_OK returns; the count keeps running
+     - stays low
+   * - BIAS_OK never rises
+     - stays low
+     - follows EN
+   * - EN falls
+     - falls on the edge on which PD rises
+     - rises on the second SEQCLK edge after EN falls
+   * - EN low for one cycle while waking, or RST_N low
+     - low; the count restarts
+     - high for that time
 
-WAKE_COUNT 7 is the least that meets the code error at every corner; 13, the count that CI
-runs, leaves the bias settled within 1 % before READY at every corner (87.0 ns from PD
-falling at ss_cold) and is the recommended setting. WAKE_COUNT 0 raises READY while the bias
-is still settling.
+A BIAS_OK low shorter than a SEQCLK cycle that falls between two edges is not seen. A change
+of BIAS_OK inside a flop's setup window can move READY by one cycle.
+
+The wake bench (transistors, the sequencer's logic in the simulator) runs with WAKE_COUNT 13:
+READY comes WAKE_READY after EN at every corner, BIAS_OK having risen BIAS_OK_LEAD before it,
+and every sample after READY is within WAKE_ERROR of its ideal code. The ideal code is taken
+from the input at the slices' own sampling instant: CKS falls about 300 ps (390 ps at ss_hot)
+after the pins' clock, and the preamplifier and L1's track path delay the input by about
+the same, so the slices decide on the input 320 to 390 ps before CKS falls. The wake post
+finds that delay from the record, as a sine fit finds its phase, and prints it. From the same
+runs, the least count after which every later sample is within 1 LSB:
+
+.. include:: datasheet_wake.rst
+
+Because READY also waits for BIAS_OK, a count below the recommended one cannot raise READY
+before the bias regulates. 13, the count that CI runs, leaves the bias settled within 1 %
+before READY at every corner and is the recommended setting.
+
+Supply ramp
+-----------
+
+With EN and RST_N high while VDD ramps from 0 in 1 us, BIAS_OK rises only once the supply
+carries the replica in saturation: RAMP_VDD. READY follows two SEQCLK edges later, and every
+sample after it is within RAMP_ERROR of its ideal code (wake_ramp bench, every corner). A
+BIAS_OK from the start-up sensor alone rose with VDD between 0.91 and 1.32 V, before the
+gates could decide (design notes).
 
 Power-down entry and exit
 -------------------------
 
 EN low drops READY and raises PD together, on the second SEQCLK rising edge after EN falls
-(EN passes the same two synchroniser flops). PD pulls every tail gate (VBN) to
-VSS, opens the swing divider and turns the start-up and the OTA's floor off; only leakage
-remains (0.22 uA at tt, 1.80 uA at ff_hot). The ladder's bench references are switched off by
-the system. EN low for one cycle during a wake restarts the count, and so does a reset. On
-exit the start-up injects current into the replica until it carries 35 to 50 % of its final
-value, then releases; the loop settles within 1 % in at most 72 ns on the bias block alone and
-87 ns on the converter's own VBN net.
+(EN passes the same two synchroniser flops). PD pulls every tail gate (VBN) to VSS, opens the
+swing divider, turns the start-up, the OTA's floor and the bias-good comparators off and
+holds BIAS_OK low; only leakage remains (PD_CURRENT). The ladder's bench references are
+switched off by the system. EN low for one cycle during a wake restarts the count, and so
+does a reset. On exit the start-up injects current into the replica until it carries 30 to
+75 % of its final value, then releases; the loop settles within 1 % in at most BIAS_SETTLE on
+the bias block alone and CORE_SETTLE on the converter's own VBN net.
 
 Input common mode
 -----------------

@@ -518,3 +518,50 @@ Fix
    replica tails' drain above VSW/2. Weak pull-ups hold each comparator failing until it has
    current, and switches hold both failing in power-down. The sense node carries only the
    NAND, as before, and the bias settles as before.
+
+Model loss at the slow corners
+------------------------------
+
+Symptom
+   On the near-Nyquist sine record the transistors give 3.50 bit at ss_hot and never reach
+   codes 0 and 15, while the model gave 3.87 (sine and model benches, extracted slice, ss_hot).
+   The codes' fundamental lies 0.95 dB below the input on transistors and 0.52 dB below it in
+   the model.
+Cause
+   The model's stages had been fitted where they do not work as they do in conversion. We found:
+
+   - The ladder and the source take no part. With ideal taps in place of the ladder the sine
+     deck gave the same 64 codes, although the outer taps move 7.4 mV peak to peak at twice the
+     input frequency. With a 0.01 Ohm source it gave 3.52 bit (copies of the sine deck's run at
+     ss_hot, extracted slice).
+   - The preamplifier leaves full steering gradually and lags by a pure delay. On the sine
+     deck at ss_hot a tanh limit, a 278 ps pole and 30 ps of delay follow six slices'
+     preamplifier outputs within 7.1 mV rms where they pass within 150 mV of zero. The clipped
+     pole fitted to crossing times with their mean delay taken out leaves 20.2 mV.
+   - L1 tracks more slowly while the clock runs. Driven by the transistors' own preamplifier
+     outputs, its pole fits 200 ps in the track phases at ss_hot against 153 ps with the clock
+     held high (157 against 144 ps at tt, 142 against 113 ps at ss_cold, 165 against 131 ps at
+     ff_hot).
+   - From the transistors' preamplifier outputs, that L1 and a stop 180 ps after the slices'
+     clock falls miss 2 of 408 decisions of the six slices at ss_hot, and none at tt and
+     ss_cold. The rest of the loss therefore lies in the preamplifier near the peaks.
+   - At the record's amplitude the peaks cost more. At ss_hot the codes' fundamental is 0.919,
+     0.910 and 0.896 of the input at 0.45, 0.47 and 0.49 V (3.72, 3.63 and 3.50 bit), and the
+     outer preamplifiers swing to 0.67 V on the sine against 0.60 V at the far end of the static
+     triangle. At the peak samples L1 is within 20 mV of zero at the decision, about 7 mV at
+     the input.
+   - At ss_cold L1's static track gain is expansive, 0.95 at zero and 1.15 at 0.12 V of
+     preamplifier output (the slices deck's triangle). A table of that curve in the model left
+     its ENOB at 3.87.
+Fix
+   The model's preamplifier limits as tanh. The slices deck adds 32 clocked samples of the
+   near-Nyquist sine, half a sample's phase step away from the record's. The preamplifier pole
+   and its delay are fitted on those samples' waveforms, L1's pole on its track phases driven
+   by the measured preamplifier outputs, and the aperture on all fifteen slices' decisions
+   there and on the ramps. The model gives 3.94, 3.88, 3.74 and 3.96 bit against the
+   transistors' 3.93, 3.73, 3.50 and 3.87 at tt, ss_cold, ss_hot and ff_hot (model and sine
+   benches, extracted slice, ``signoff sim``). The slow corners stay 0.15 and 0.24 bit high,
+   because their misses are marginal peak decisions that hinge on preamplifier errors below
+   10 mV. The transistors' own loss at ss_hot is the preamplifier's pole and its limiting near
+   the peaks; widening that path means a smaller pair or a lighter load, which the averaging
+   network will change, so the 3.8 bit goal stays open.

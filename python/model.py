@@ -25,9 +25,16 @@ SINE = {"count": 64, "cycles": 31, "amplitude": 0.49, "phase_deg": 17.0, "warm":
 LONG = dict(SINE, count=4096, cycles=1983)
 RAMP = {"steps": 18 * 64, "start": -9 * LSB, "step": LSB / 64, "warm": 8}
 DRAWS = 100
-# The offset sigma of the draws comes from the thresholds deck under the kit's mismatch at
-# these seeds, 15 slices a seed, against the same deck without mismatch.
+# The offset sigma of the draws comes from the offsets deck under the kit's mismatch at these
+# seeds, 15 slices a seed, each slice's clocked threshold against its ideal one. The coarse
+# staircase is the offset deck's, reaching 5 sigma; the fine one finds thresholds about a
+# known centre.
 OFFSET_SEEDS = (1, 2)
+COARSE = {"settle": 10, "levels": 51, "vstart": -25e-3, "vstep": 1e-3}
+FINE = {"settle": 10, "levels": 41, "vstart": -8e-3, "vstep": 0.4e-3}
+# L2 holds the decision of the sample taken at `sample` from the next rise of the slices'
+# clock; it is read this long after the sample, as the offset deck reads it.
+DECISION_HELD = 1.8e-9
 
 SLICE_COLUMNS = 4 + 1 + 4 + 2 * model_fit.SLICES
 # L1's sign this long after the slices' clock falls is the decision that L2 takes on.
@@ -37,20 +44,27 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)|timestep too small|aborted|could not
 
 # DECKS
 
-def render(template, folder, header, netlist, name=None, control=()):
-    """The deck with the signoff header and netlist in place of their two markers, and the
-    `control` lines added at the end of its control block."""
+def render(template, folder, header, netlist, name=None, control=(), includes=None):
+    """The deck with the signoff header and netlist in place of their two markers, files of
+    `includes` in place of theirs, and the `control` lines added at the end of its control
+    block."""
     text = template.read_text()
-    for marker in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+    includes = dict(includes or {})
+    for marker in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", *includes):
         if f".include {marker}" not in text:
             raise ValueError(f"{template} has no '.include {marker}' line")
-    if control and text.count("\n.endc\n") != 1:
+    for marker, path in includes.items():
+        text = text.replace(f".include {marker}", f".include {path}")
+    lines = text.splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if control and len(ends) != 1:
         raise ValueError(f"{template} has no single .endc line")
-    title, _, rest = text.partition("\n")
+    if control:
+        lines[ends[0]:ends[0]] = list(control)
+    title, rest = lines[0], "\n".join(lines[1:]) + "\n"
     text = f"{title}\n* Written by python/model.py from {template}\n{rest}"
     text = text.replace(".include SIGNOFF_HEADER", f".include {header}")
     text = text.replace(".include SIGNOFF_NETLIST", f".include {netlist}")
-    text = text.replace("\n.endc\n", "".join(f"\n{line}" for line in control) + "\n.endc\n")
     deck = folder / (name or template.name)
     deck.write_text(text)
     return deck
@@ -64,8 +78,8 @@ def run(command, folder, log):
         raise RuntimeError(f"{' '.join(map(str, command))} exited with {result.returncode}; see {folder / log}")
 
 
-def simulate(template, folder, header, netlist, name=None, control=()):
-    deck = render(template, folder, header, netlist, name, control)
+def simulate(template, folder, header, netlist, name=None, control=(), includes=None):
+    deck = render(template, folder, header, netlist, name, control, includes)
     log = deck.with_suffix(".log").name
     run(["ngspice", "-b", str(deck.resolve())], folder, log)
     for line in (folder / log).read_text(errors="replace").splitlines():
@@ -101,10 +115,10 @@ def has_mismatch(header):
     return found[0] == "1"
 
 
-def probe_device(netlist, position=8):
+def probe_device(netlist, position=8, prefix="xcore."):
     """The ngspice name of a mismatch parameter of slice `position`'s first input device (gate
-    VINP), read from the slice's subcircuit in the netlist. It is the same instance under the
-    schematic's and the extracted names."""
+    VINP), read from the slice's subcircuit in the netlist, with the slices under `prefix`. It
+    is the same instance under the schematic's and the extracted names."""
     text = pathlib.Path(netlist).read_text()
     body = re.search(r"^\.subckt slice (.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if body is None:
@@ -112,7 +126,7 @@ def probe_device(netlist, position=8):
     for line in body.group(1).splitlines():
         words = line.split()
         if len(words) >= 6 and words[0][0] in "xX" and words[2].upper() == "VINP" and "fet" in words[5]:
-            return f"@m.xcore.xslice{position}.{words[0].lower()}.m{words[5].lower()}[delvto]"
+            return f"@m.{prefix}xslice{position}.{words[0].lower()}.m{words[5].lower()}[delvto]"
     raise ValueError(f"{netlist}: no device of the slice has its gate on VINP")
 
 
@@ -141,7 +155,7 @@ def measure_slices(folder):
     found, _ = model_fit.thresholds(time, pin, latch, rising, falling)
     gains = model_fit.transfer(time, pin, preamp, latch, found, rising, falling)
 
-    # Clock edges: the sine's samples, one idle sample, then the ramp samples 0 to 6
+    # Clock edges: the sine's samples, one idle sample, then the ramp samples 0 to 10
     period = 1.0 / stimulus["rate"]
     clocked = stimulus["clock_start"] - 0.5 * period
     falls = model_fit.falling_edges(time, clock, clocked)
@@ -177,8 +191,8 @@ def measure_slices(folder):
                                           falls[:ramps + 5], rises[rises < falls[ramps + 4]], apertures)
     aperture, misses = model_fit.decision_instant(decided[judged_edges], measured, apertures)
     swing = gains["swing"]
-    regen = [model_fit.regeneration(time, latch[:, 7], edges[n], edges[n] + 0.8e-9, swing / 15, swing / 5)
-             for n in (ramps + 5, ramps + 6)]
+    regen_tau, regen_events = model_fit.regeneration_events(time, latch[:, 7:8], edges[ramps + 5:ramps + 11],
+                                                            swing / 15, swing / 5)
 
     parameters = {f"threshold_{k + 1}": float(value) for k, value in enumerate(found)}
     parameters.update({
@@ -189,7 +203,7 @@ def measure_slices(folder):
         "swing": swing,
         "track_tau": track_fit["track_tau"],
         "aperture": float(aperture),
-        "regen_tau": float(np.mean(regen)),
+        "regen_tau": regen_tau,
         "resolve_v": 0.5 * swing,
         "clk_to_q": model_fit.clock_to_output(time, clock, bits, clocked),
     })
@@ -201,6 +215,7 @@ def measure_slices(folder):
         "clock_delay": model_fit.clock_delay(time, clock, slice_clock, clocked),
         "aperture_misses": misses,
         "aperture_decisions": int(measured.size),
+        "regen_events": regen_events,
     }
     return parameters, fit
 
@@ -214,27 +229,41 @@ def measure_bias(folder):
     return settle, release
 
 
-def read_thresholds(path, stimulus_path):
-    stimulus = model_fit.read_printed(stimulus_path)
-    time, columns = model_fit.read_columns(path, 1 + model_fit.SLICES)
-    sweep = stimulus["sweep"]
-    found, _ = model_fit.thresholds(time, columns[:, 0], columns[:, 1:], (0.0, 2 * sweep), (2 * sweep, 4 * sweep))
-    return found
+def write_staircase(path, centres, staircase):
+    """The offsets deck's staircase and each slice's centre, as .param lines."""
+    lines = [".param " + " ".join(f"{name}={value:.9g}" for name, value in staircase.items()),
+             ".param " + " ".join(f"centre{k + 1}={value:.9g}" for k, value in enumerate(centres))]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def clocked_thresholds(folder, header, netlist, centres, staircase, name, control=()):
+    """Every slice's threshold as the clock runs, from the offsets deck: each slice climbs its
+    own staircase about its centre, and its threshold lies half a step below the first level at
+    which L2 holds a high decision."""
+    levels = write_staircase(folder / f"offsets_levels_{name}.spice", centres, staircase)
+    simulate(DECKS / "offsets.sp", folder, header, netlist, name=f"offsets_{name}.sp", control=control,
+             includes={"OFFSET_LEVELS": levels})
+    for kind in ("offsets", "offsets_stimulus"):
+        (folder / f"{kind}.txt").replace(folder / f"{kind}_{name}.txt")
+    stimulus = model_fit.read_printed(folder / f"offsets_stimulus_{name}.txt")
+    time, columns = model_fit.read_columns(folder / f"offsets_{name}.txt", 1 + model_fit.SLICES)
+    count = int(stimulus["levels"])
+    instants = stimulus["sample"] + (stimulus["settle"] + np.arange(count)) * stimulus["period"] + DECISION_HELD
+    model_fit.bias_steady(time, columns[:, 0], instants[0])
+    steps = stimulus["vstart"] + stimulus["vstep"] * np.arange(count)
+    return np.asarray(centres) + model_fit.staircase_thresholds(time, columns[:, 1:], instants, steps)
 
 
 def measure_offsets(folder, header, netlist, seeds=OFFSET_SEEDS):
-    """Every slice's offset under mismatch at each seed: its threshold less its threshold in the
-    same deck without mismatch. Results are (seeds, slices), in V."""
-    runs = {"nominal": header}
+    """Every slice's clocked offset under mismatch at each seed, against its ideal threshold,
+    (k - 8) LSB. Results are (seeds, slices), in V."""
+    ideal = adc.ideal_transitions(1.0)
+    found = []
     for seed in seeds:
-        runs[f"seed{seed}"] = mismatch_header(header, seed, folder / f"header_seed{seed}.spice")
-    found = {}
-    for name, run_header in runs.items():
-        simulate(DECKS / "thresholds.sp", folder, run_header, netlist, name=f"thresholds_{name}.sp")
-        for kind in ("thresholds", "thresholds_stimulus"):
-            (folder / f"{kind}.txt").replace(folder / f"{kind}_{name}.txt")
-        found[name] = read_thresholds(folder / f"thresholds_{name}.txt", folder / f"thresholds_stimulus_{name}.txt")
-    return np.array([found[f"seed{seed}"] - found["nominal"] for seed in seeds])
+        run_header = mismatch_header(header, seed, folder / f"header_seed{seed}.spice")
+        found.append(clocked_thresholds(folder, run_header, netlist, ideal, COARSE, f"seed{seed}") - ideal)
+    return np.array(found)
 
 
 def offset_sigma(offsets):
@@ -353,6 +382,7 @@ def parameter_figures(parameters, fit):
         "aperture_decisions": fit["aperture_decisions"],
         "clock_delay_ps": 1e12 * fit["clock_delay"],
         "regen_tau_ps": 1e12 * parameters["regen_tau"],
+        "regen_events": fit["regen_events"],
         "resolve_mv": 1e3 * parameters["resolve_v"],
         "clk_to_q_ps": 1e12 * parameters["clk_to_q"],
         "bias_settle_ns": 1e9 * parameters["bias_settle"],

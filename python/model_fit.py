@@ -420,6 +420,47 @@ def release_time(time, signal, supply, start):
     return float(rises[0] - start)
 
 
+def regeneration_events(time, outputs, edges, low, high, span=0.9e-9, least=1):
+    """L1's regeneration time constant, the median over every output and edge at which L1
+    starts regenerating between low/30 and low/2, where the exponential has room to show.
+    Fewer than `least` such starts fail."""
+    taus = []
+    for edge in edges:
+        mask = window(time, edge - 0.1e-9, edge + span)
+        for k in range(outputs.shape[1]):
+            start = np.min(np.abs(outputs[mask, k]))
+            if low / 30 <= start <= low / 2:
+                taus.append(regeneration(time, outputs[:, k], edge, edge + span, low, high))
+    if len(taus) < least:
+        raise ValueError(f"L1 started regenerating from a small level {len(taus)} times, fewer than {least}")
+    return float(np.median(taus)), len(taus)
+
+
+def staircase_thresholds(time, decisions, instants, steps):
+    """Each output's threshold on a rising staircase: half a step below the first step at which
+    it is high at its read instant. A flip on the first step, or none, leaves the threshold
+    outside the staircase and fails."""
+    steps = np.asarray(steps, dtype=float)
+    if steps.size < 2 or np.any(np.diff(steps) <= 0) or len(instants) != steps.size:
+        raise ValueError("the staircase must rise, one read instant a step")
+    found = []
+    for k in range(decisions.shape[1]):
+        high = np.interp(instants, time, decisions[:, k]) > 0
+        if not np.any(high) or high[0]:
+            raise ValueError(f"output {k + 1} does not flip inside the staircase")
+        first = int(np.argmax(high))
+        found.append(steps[first] - 0.5 * (steps[first] - steps[first - 1]))
+    return np.array(found)
+
+
+def bias_steady(time, vbn, first, band=0.005):
+    """Refuse a run whose bias still moves at the first sample: VBN there must lie within
+    `band` of its final value, as the offset deck requires."""
+    start = np.interp(first, time, vbn)
+    if vbn[-1] <= 0 or abs(start - vbn[-1]) > band * vbn[-1]:
+        raise ValueError("the bias was still settling at the first sample")
+
+
 def settling(time, signal, start, band=0.01):
     """Time from `start` until the signal stays within `band` of its final value."""
     final = signal[-1]

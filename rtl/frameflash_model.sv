@@ -4,7 +4,8 @@ module frameflash_model (
   input  real        vinn,
   input  logic       clk,    // CLKP-CLKN > 0 is 1; L1 tracks while clk is high and samples on its falling edge
   input  logic       pd,     // high in power-down
-  output logic [3:0] d       // binary code, MSB first (DP-DN > 0 is 1)
+  output logic [3:0] d,      // binary code, MSB first (DP-DN > 0 is 1)
+  output logic       bias_ok // the bias block's BIAS_OK: low in power-down, high once the bias has released
 );
 
   timeunit 1ps;
@@ -19,37 +20,39 @@ module frameflash_model (
   // in a `signoff sim` run with the extracted slice.
   real threshold [1:SLICES];  // differential input at which slice k flips
   real preamp_gain;           // preamplifier gain near its threshold
-  real preamp_limit;          // preamplifier output at full steering
+  real preamp_limit;          // preamplifier output at full steering, approached as tanh
   real preamp_tau;            // preamplifier output pole
   real track_gain;            // L1 gain on the preamplifier output while tracking
   real swing;                 // L1 output at full steering
-  real track_tau;             // L1 output pole while tracking
+  real track_tau;             // L1 output pole while tracking, the clock running
   real aperture;              // clk edge to the end of the slices' track
   real regen_tau;             // L1 regeneration time constant
   real resolve_v;             // L1 level at which a decision counts as taken
   real clk_to_q;              // clk falling to the output code
   real bias_settle;           // PD falling to valid codes
+  real bias_release;          // PD falling to BIAS_OK rising
 
   task automatic set_defaults();
     threshold = '{-0.43586, -0.37368, -0.31141, -0.24908, -0.18676, -0.12446, -0.06220, 0.00000,
-                  0.06221, 0.12446, 0.18675, 0.24906, 0.31136, 0.37363, 0.43586};
-    preamp_gain  = 2.595;
-    preamp_limit = 0.6002;
-    preamp_tau   = 221.3e-12;
-    track_gain   = 1.329;
-    swing        = 0.2996;
-    track_tau    = 143.7e-12;
-    aperture     = 389.0e-12;
-    regen_tau    = 99.2e-12;
-    resolve_v    = 0.1498;
-    clk_to_q     = 428.4e-12;
-    bias_settle  = 51.16e-9;
+                  0.06221, 0.12446, 0.18675, 0.24906, 0.31137, 0.37363, 0.43587};
+    preamp_gain  = 2.593;
+    preamp_limit = 0.6001;
+    preamp_tau   = 226.7e-12;
+    track_gain   = 1.326;
+    swing        = 0.2987;
+    track_tau    = 156.7e-12;
+    aperture     = 385.0e-12;
+    regen_tau    = 92.5e-12;
+    resolve_v    = 0.1493;
+    clk_to_q     = 429.5e-12;
+    bias_settle  = 51.19e-9;
+    bias_release = 56.29e-9;
   endtask
 
   // PARAMETER FILE
   // Every name must be known, appear once and carry one number, so a slip stops the run.
   // Lines that start with # are comments.
-  localparam int NAMES = SLICES + 11;
+  localparam int NAMES = SLICES + 12;
 
   function automatic bit is_number(string word);
     bit digit = 0;
@@ -75,6 +78,7 @@ module frameflash_model (
       8: return "resolve_v";
       9: return "clk_to_q";
       10: return "bias_settle";
+      11: return "bias_release";
       default: return $sformatf("threshold_%0d", slot + 1);
     endcase
   endfunction
@@ -98,6 +102,7 @@ module frameflash_model (
     else if (name == "resolve_v") begin resolve_v = value; slot = SLICES + 8; end
     else if (name == "clk_to_q") begin clk_to_q = value; slot = SLICES + 9; end
     else if (name == "bias_settle") begin bias_settle = value; slot = SLICES + 10; end
+    else if (name == "bias_release") begin bias_release = value; slot = SLICES + 11; end
     else $fatal(1, "frameflash_model: %s: unknown parameter '%s'", path, name);
     if (seen[slot]) $fatal(1, "frameflash_model: %s: '%s' appears twice", path, name);
     seen[slot] = 1;
@@ -136,7 +141,7 @@ module frameflash_model (
     for (int i = 0; i < NAMES; i++)
       if (!seen[i]) $fatal(1, "frameflash_model: %s lacks %s", path, name_of(i));
     if (!(preamp_tau > 0 && track_tau > 0 && regen_tau > 0 && resolve_v > 0 && swing > 0 && preamp_limit > 0
-          && aperture >= 0 && clk_to_q > 0 && bias_settle >= 0))
+          && aperture >= 0 && clk_to_q > 0 && bias_settle >= 0 && bias_release >= 0))
       $fatal(1, "frameflash_model: a time constant, level or delay in %s is out of range", path);
   endtask
 
@@ -170,12 +175,14 @@ module frameflash_model (
   endtask
 
   // TRACK PATH
-  // Slice k's preamplifier steers its clipped input onto a pole, and L1 follows its clipped
-  // output onto a second pole while tracking:
-  //   dp/dt = (clip(preamp_gain (vin - threshold + offset), preamp_limit) - p) / preamp_tau
+  // Slice k's preamplifier steers its input onto a pole with a soft limit, and L1 follows its
+  // clipped output onto a second pole while tracking:
+  //   dp/dt = (preamp_limit tanh(preamp_gain (vin - threshold + offset) / preamp_limit) - p) / preamp_tau
   //   dy/dt = (clip(track_gain p, swing) - y) / track_tau
   // The input holds between its events, and each event advances both poles by their exact
-  // solution.
+  // solution. The pairs leave full steering gradually, and near zero the tanh follows the
+  // transistors' preamplifier outputs about three times as closely as a clip at the same gain
+  // and limit.
   real vin;                 // differential input since the last event
   real preamp [1:SLICES];   // preamplifier outputs
   real latch [1:SLICES];    // L1 outputs
@@ -188,6 +195,10 @@ module frameflash_model (
 
   function automatic real clip(real v, real limit);
     return v > limit ? limit : (v < -limit ? -limit : v);
+  endfunction
+
+  function automatic real steer(int k, real v);
+    return preamp_limit * $tanh(preamp_gain * (v - threshold[k] + offset[k]) / preamp_limit);
   endfunction
 
   // Share of a preamplifier step that has reached L1 after `span`, for two poles in cascade.
@@ -213,7 +224,7 @@ module frameflash_model (
   // (+-swing/track_gain) at most once in a step. The step is split there.
   task automatic follow(int k, real step, real decay_p, real decay_l);
     real drive, p0, level, at, first, second, start, stop, span;
-    drive = clip(preamp_gain * (vin - threshold[k] + offset[k]), preamp_limit);
+    drive = steer(k, vin);
     p0 = preamp[k];
     preamp[k] = drive + (p0 - drive) * decay_p;
     if (!tracking) return;
@@ -261,7 +272,7 @@ module frameflash_model (
     tracking = 1'b1;
     vin = vinp - vinn;
     for (int k = 1; k <= SLICES; k++) begin
-      preamp[k] = clip(preamp_gain * (vin - threshold[k] + offset[k]), preamp_limit);
+      preamp[k] = steer(k, vin);
       latch[k] = clip(track_gain * preamp[k], swing);
     end
   end
@@ -274,7 +285,8 @@ module frameflash_model (
   // SAMPLING AND REGENERATION
   // L1 follows its poles until `aperture` after each clk edge. On transistors the decisions
   // still follow the input after the slices' clock has crossed (about 90 ps at tt), so the
-  // model bench takes aperture from ramps at the near-Nyquist sine's slew, not from the clock.
+  // model bench takes aperture from every slice's decisions on a clocked near-Nyquist sine
+  // and on ramps at its slew, not from the clock.
   // On the fall L1 stops tracking and regenerates from its level y as |y| exp(t / regen_tau),
   // and the decision counts once it reaches resolve_v. L2 closes on the next rise and
   // regenerates a late decision further through the high phase, so a decision taken within
@@ -348,24 +360,41 @@ module frameflash_model (
   // POWER-DOWN
   // Codes are invalid (4'bx) while PD is high and for bias_settle after it falls, and a sample
   // taken in that time stays invalid through the pipeline. Verilator keeps no unknown state,
-  // so there an invalid code reads 0000.
+  // so there an invalid code reads 0000. BIAS_OK is low while PD is high and rises
+  // bias_release after PD falls. PD low at time zero counts as a bias that has long settled.
   realtime valid_from;
   logic sample_valid;
+  int unsigned falls_of_pd;     // a release scheduled by an earlier fall of PD is dropped
+  int unsigned released;
 
   initial begin
     valid_from = 0;
     sample_valid = 1'b0;
     d = 'x;
+    bias_ok = 1'b0;
+    falls_of_pd = 0;
+    released = 0;
   end
 
+  /* verilator lint_off ZERODLY */
   always @(pd) begin
+    falls_of_pd += 1;
     if (pd !== 1'b0) begin
       valid_from = NEVER;
       d = 'x;
+      bias_ok = 1'b0;
+    end else if ($realtime == 0) begin
+      valid_from = 0;
+      bias_ok = 1'b1;
     end else begin
-      valid_from = $realtime == 0 ? 0 : $realtime + bias_settle * SECOND;
+      valid_from = $realtime + bias_settle * SECOND;
+      released <= #(bias_release * SECOND) falls_of_pd;
     end
   end
+  /* verilator lint_on ZERODLY */
+
+  always @(released)
+    if (released == falls_of_pd && pd === 1'b0) bias_ok = 1'b1;
 
   // PIPELINE
   // As clk falls, rank G closes on L2 and rank B opens and shows that code clk_to_q later.

@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from python import adc, model, model_fit, post
+from python import adc, model, model_fit, model_seeds, post
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LSB = 1.0 / 16
@@ -77,21 +77,75 @@ def test_gains_and_limits_of_known_curves():
 GAINS = {"preamp_gain": 2.6, "preamp_limit": 0.6, "track_gain": 1.3, "swing": 0.3}
 
 
-def test_track_poles_of_a_known_chain():
-    time = np.arange(0, 8.3e-9, 1e-12)
-    level = -0.49 * np.cos(2 * np.pi * 242.1875e6 * time)
-    preamp, latch = model_fit.track_chain(time, level, IDEAL, GAINS, [0.22e-9], [0.12e-9])
-    poles = model_fit.track_poles(time, level, preamp[0], latch[0], IDEAL, GAINS, 0, 2e-9, 8.3e-9)
-    assert poles["preamp_tau"] == pytest.approx(0.22e-9, rel=0.03)
-    assert poles["track_tau"] == pytest.approx(0.12e-9, rel=0.03)
-    assert poles["track_rms"] < 1e-12
+def test_soft_limit_is_linear_near_zero_and_flat_at_full_steering():
+    assert model_fit.soft_limit(0.01, 0.6) == pytest.approx(0.01, rel=1e-3)
+    assert model_fit.soft_limit(-0.01, 0.6) == pytest.approx(-0.01, rel=1e-3)
+    assert model_fit.soft_limit(5.0, 0.6) == pytest.approx(0.6, rel=1e-6)
+    assert model_fit.soft_limit(0.6, 0.6) == pytest.approx(0.6 * np.tanh(1.0))
 
 
-def test_pairing_of_crossings_penalises_a_missing_one():
-    measured = [np.array([1e-9, 3e-9])]
-    assert model_fit.timing_error([np.array([1.01e-9, 3.03e-9])], measured) == pytest.approx(np.sqrt(5e-22), rel=1e-6)
-    assert model_fit.timing_error([np.array([3.03e-9, 1.01e-9])], measured) == pytest.approx(np.sqrt(5e-22), rel=1e-6)
-    assert model_fit.timing_error([np.array([1e-9])], measured, reach=0.5e-9) == pytest.approx(np.sqrt(0.125e-18))
+def sine_chain(tau, delay, step=1e-12, stop=6e-9):
+    """A near-Nyquist sine and the model's preamplifier outputs for a known pole and delay."""
+    time = np.arange(0, stop, step)
+    level = 0.49 * np.sin(2 * np.pi * 242.1875e6 * time)
+    late = np.interp(time - delay, time, level, left=level[0])
+    drive = model_fit.soft_limit(GAINS["preamp_gain"] * (late[:, None] - IDEAL[None, :]), GAINS["preamp_limit"])
+    preamp = np.empty_like(drive)
+    p = drive[0]
+    for index in range(time.size):
+        p = drive[index] + (p - drive[index]) * np.exp(-step / tau)
+        preamp[index] = p
+    return time, level, preamp
+
+
+def test_preamp_pole_of_a_known_chain():
+    time, level, preamp = sine_chain(0.25e-9, 20e-12)
+    fit = model_fit.preamp_pole(time, level, preamp, IDEAL, GAINS, time > 2e-9)
+    assert fit["preamp_tau"] == pytest.approx(0.25e-9, rel=0.03)
+    assert fit["preamp_delay"] == pytest.approx(20e-12, abs=1e-15)
+    assert fit["preamp_rms"] < 2e-3
+
+
+def test_preamp_pole_needs_outputs_near_zero_and_a_causal_delay():
+    time, level, preamp = sine_chain(0.25e-9, 0)
+    with pytest.raises(ValueError):
+        model_fit.preamp_pole(time, level, preamp + 1.0, IDEAL, GAINS, time > 2e-9)
+    with pytest.raises(ValueError):
+        model_fit.preamp_errors(time, level, preamp, IDEAL, GAINS, [0.25e-9], [-5e-12], time > 2e-9, 0.15)
+
+
+def known_latch(preamp, tau, windows, time, step=1e-12):
+    """L1 of the model driven by `preamp`, thrown to the far side of its swing at each window."""
+    target = np.clip(GAINS["track_gain"] * preamp, -GAINS["swing"], GAINS["swing"])
+    latch = np.empty_like(target)
+    y = target[0]
+    starts = {int(np.searchsorted(time, start)) for start, _ in windows}
+    for index in range(time.size):
+        if index in starts:
+            y = np.where(target[index] > 0, -GAINS["swing"], GAINS["swing"])
+        y = target[index] + (y - target[index]) * np.exp(-step / tau)
+        latch[index] = y
+    return latch
+
+
+def test_track_pole_of_a_known_latch():
+    time, level, preamp = sine_chain(0.25e-9, 0, stop=10e-9)
+    rises = np.arange(1, 9) * 1e-9 + 0.05e-9
+    falls = rises + 0.5e-9
+    windows = model_fit.track_windows(rises, falls, 0, 10e-9, settle=0.0, past=0.0)
+    assert len(windows) == 8 and windows[0] == pytest.approx((rises[0], falls[0]))
+    latch = known_latch(preamp, 0.15e-9, windows, time)
+    fit = model_fit.track_pole(time, preamp, latch, GAINS, windows)
+    assert fit["track_tau"] == pytest.approx(0.15e-9, rel=0.03)
+    assert fit["track_rms"] < 1e-3
+
+
+def test_track_windows_need_whole_phases():
+    with pytest.raises(ValueError):
+        model_fit.track_windows(np.array([1e-9]), np.array([1.5e-9]), 0, 10e-9)
+    # A rise whose fall comes after the span is left out.
+    windows = model_fit.track_windows(np.array([1e-9, 3e-9, 5e-9]), np.array([2e-9, 4e-9, 6e-9]), 0, 5.5e-9)
+    assert len(windows) == 2
 
 
 def test_pole_search_finds_the_minimum_and_refuses_an_edge():
@@ -169,9 +223,9 @@ def test_settling_of_a_known_exponential():
         model_fit.settling(time[:500], signal[:500], 20e-9)
 
 
-def test_clocked_counts_take_the_input_at_the_aperture():
-    """With fast poles the model's count is the ideal code of the input `aperture` after
-    each falling edge; a ramp makes the count move with the aperture, the right way."""
+def test_clocked_decisions_take_the_input_at_the_aperture():
+    """With fast poles each slice decides on the input `aperture` after each falling edge; a
+    ramp makes the decisions move with the aperture, the right way."""
     step = 1e-12
     time = np.arange(0, 8e-9, step)
     level = 0.5 * (time - 4e-9) / 4e-9  # 0.125 V/ns from -0.5 V
@@ -180,27 +234,68 @@ def test_clocked_counts_take_the_input_at_the_aperture():
     gains = {"preamp_gain": 50.0, "preamp_limit": 1.0, "track_gain": 10.0, "swing": 0.3}
     poles = {"preamp_tau": 1e-12, "track_tau": 1e-12}
     apertures = np.array([0.1e-9, 0.6e-9])
-    counts = model_fit.clocked_counts(time, level, IDEAL, gains, poles, falls, rises, apertures)
+    decided = model_fit.clocked_decisions(time, level, IDEAL, gains, poles, falls, rises, apertures)
+    assert decided.shape == (4, 2, 15)
     for e, edge in enumerate(falls):
         for a, aperture in enumerate(apertures):
             value = 0.5 * (edge + aperture - 4e-9) / 4e-9
-            assert counts[e, a] == np.searchsorted(IDEAL, value, side="right")
-    assert np.all(counts[:, 1] >= counts[:, 0])
+            assert decided[e, a].tolist() == (IDEAL < value).tolist()
+    assert np.all(decided[:, 1].sum(axis=1) >= decided[:, 0].sum(axis=1))
 
 
-def test_sampling_instant_is_the_middle_of_the_best_run():
+def test_decision_instant_is_the_middle_of_the_best_run():
     apertures = np.arange(10) * 1e-12
-    counts = np.array([[1, 1, 2, 2, 2, 2, 3, 3, 3, 3], [5, 5, 5, 5, 6, 6, 6, 6, 7, 7]])
-    assert model_fit.sampling_instant(counts, [2, 6], apertures) == (pytest.approx(4.5e-12), 0)
-    assert model_fit.sampling_instant(counts[::-1], [6, 2], apertures) == (pytest.approx(4.5e-12), 0)
+    measured = np.array([[True, False], [False, True]])
+    decided = np.zeros((2, 10, 2), dtype=bool)
+    decided[0, :, 0] = np.arange(10) >= 2      # right from 2 on
+    decided[1, :, 1] = np.arange(10) < 8       # right up to 7
+    assert model_fit.decision_instant(decided, measured, apertures) == (pytest.approx(4.5e-12), 0)
+    assert model_fit.decision_instant(decided[::-1], measured[::-1], apertures) == (pytest.approx(4.5e-12), 0)
+    one_wrong = measured.copy()
+    one_wrong[0, 1] = True
+    assert model_fit.decision_instant(decided, one_wrong, apertures)[1] == 1
     with pytest.raises(ValueError):
-        model_fit.sampling_instant(counts, [1, 5], apertures)
+        model_fit.decision_instant(decided, ~measured, apertures)
+    with pytest.raises(ValueError):
+        model_fit.decision_instant(decided[:, :5], measured, apertures)
 
 
-def test_thermometer_counts_read_the_signs_after_each_edge():
+def test_measured_decisions_read_the_signs_after_each_edge():
     time = np.arange(0, 4e-9, 1e-12)
     outputs = np.where(time[:, None] < 2e-9, IDEAL[None, :] < -0.1, IDEAL[None, :] < 0.2) * 0.6 - 0.3
-    assert model_fit.thermometer_counts(time, outputs, [0.5e-9, 2.5e-9], 0.6e-9).tolist() == [6, 11]
+    decided = model_fit.measured_decisions(time, outputs, [0.5e-9, 2.5e-9], 0.6e-9)
+    assert decided.sum(axis=1).tolist() == [6, 11]
+    assert decided[0].tolist() == (IDEAL < -0.1).tolist()
+
+
+def grow(time, start, edge, tau):
+    return np.minimum(np.where(time < edge, start, start * np.exp((time - edge) / tau)), 0.3)
+
+
+def test_regeneration_events_take_only_small_starts():
+    time = np.arange(0, 4e-9, 1e-13)
+    latch = np.column_stack([grow(time, 2e-3, 1e-9, 90e-12), grow(time, 50e-3, 1e-9, 40e-12)])
+    tau, count = model_fit.regeneration_events(time, latch, [1e-9], 0.02, 0.06)
+    assert tau == pytest.approx(90e-12, rel=1e-3) and count == 1
+    with pytest.raises(ValueError):
+        model_fit.regeneration_events(time, latch[:, 1:], [1e-9], 0.02, 0.06)
+
+
+def test_release_time_of_a_known_rise():
+    time = np.arange(0, 300e-9, 0.1e-9)
+    signal = np.where(time < 70e-9, 0.0, 1.8)
+    assert model_fit.release_time(time, signal, 1.8, 20e-9) == pytest.approx(50e-9, abs=0.1e-9)
+    assert model_fit.release_time(time, signal * 2, 3.6, 30e-9) == pytest.approx(40e-9, abs=0.1e-9)
+
+
+def test_release_time_refuses_a_high_start_a_glitch_or_no_rise():
+    time = np.arange(0, 300e-9, 0.1e-9)
+    with pytest.raises(ValueError):
+        model_fit.release_time(time, np.where(time < 10e-9, 1.8, 0.0) + (time > 60e-9) * 1.8, 1.8, 20e-9)
+    with pytest.raises(ValueError):
+        model_fit.release_time(time, ((time > 50e-9) & (time < 60e-9) | (time > 80e-9)) * 1.8, 1.8, 20e-9)
+    with pytest.raises(ValueError):
+        model_fit.release_time(time, np.zeros_like(time), 1.8, 20e-9)
 
 
 # RECORDS
@@ -251,13 +346,154 @@ def test_decks_need_both_markers(tmp_path):
         model.render(tmp_path / "deck.sp", tmp_path, "h.spice", "n.spice")
 
 
+def test_control_lines_go_at_the_end_of_the_control_block(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n.include SIGNOFF_HEADER\n.include SIGNOFF_NETLIST\n"
+                                      ".control\ntran 1p 1n\n.endc\n.end\n")
+    deck = model.render(tmp_path / "deck.sp", tmp_path, "h.spice", "n.spice", name="out.sp", control=["print x > x.txt"])
+    lines = deck.read_text().splitlines()
+    assert deck.name == "out.sp"
+    assert lines.index("print x > x.txt") == lines.index(".endc") - 1
+    assert ".include h.spice" in lines and ".include n.spice" in lines
+    (tmp_path / "two.sp").write_text("title\n.include SIGNOFF_HEADER\n.include SIGNOFF_NETLIST\n.endc\n.endc\n")
+    with pytest.raises(ValueError):
+        model.render(tmp_path / "two.sp", tmp_path, "h.spice", "n.spice", control=["print x"])
+
+
+# MISMATCH
+
+HEADER = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 reltol=1e-3 klu\n.temp 27\n"
+
+
+def test_mismatch_header_switches_mismatch_on_at_the_seed(tmp_path):
+    (tmp_path / "h.spice").write_text(HEADER)
+    assert not model.has_mismatch(tmp_path / "h.spice")
+    path = model.mismatch_header(tmp_path / "h.spice", 7, tmp_path / "m.spice")
+    text = path.read_text()
+    assert ".param MC_MM_SWITCH=1\n" in text and ".option seed=7 reltol=1e-3 klu\n" in text
+    assert ".param MC_PR_SWITCH=0\n" in text and ".temp 27\n" in text
+    assert model.has_mismatch(path)
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".param MC_MM_SWITCH=0\n", ""),
+                                  HEADER.replace(".option seed=1 reltol=1e-3 klu\n", ""),
+                                  HEADER + ".param MC_MM_SWITCH=1\n"])
+def test_a_header_without_one_switch_and_seed_fails(tmp_path, text):
+    (tmp_path / "h.spice").write_text(text)
+    with pytest.raises(ValueError):
+        model.mismatch_header(tmp_path / "h.spice", 2, tmp_path / "m.spice")
+
+
+NETLIST = """.subckt ladder A B
+.ends ladder
+.subckt slice VINP VINN VRP VRN CKP CKN VBN VCAS TP TN VDD VSS
+X0 VDD TP VSS sky130_fd_pr__res_high_po_0p35 l=5.06
+XVRP__amp_p__tail_a amp_p VRP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=3.33 l=0.25
+XVINP__amp_n__tail_a amp_n VINP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=3.33 l=0.25
+.ends slice
+"""
+
+
+def test_probe_is_the_first_input_device_of_slice_8(tmp_path):
+    (tmp_path / "n.spice").write_text(NETLIST)
+    assert model.probe_device(tmp_path / "n.spice") == \
+        "@m.xcore.xslice8.xvinp__amp_n__tail_a.msky130_fd_pr__nfet_01v8_lvt[delvto]"
+    (tmp_path / "s.spice").write_text(NETLIST.replace("VINP tail_a", "VINN tail_a"))
+    with pytest.raises(ValueError):
+        model.probe_device(tmp_path / "s.spice")
+    (tmp_path / "e.spice").write_text(".subckt ladder A B\n.ends ladder\n")
+    with pytest.raises(ValueError):
+        model.probe_device(tmp_path / "e.spice")
+
+
+def test_probe_file_holds_one_value(tmp_path):
+    (tmp_path / "p.txt").write_text("probe = -1.751211951e-03\n")
+    assert model.read_probe(tmp_path / "p.txt") == pytest.approx(-1.751211951e-3)
+    (tmp_path / "q.txt").write_text("probe = 1\nother = 2\n")
+    with pytest.raises(ValueError):
+        model.read_probe(tmp_path / "q.txt")
+    (tmp_path / "r.txt").write_text("probe -1e-3\n")
+    with pytest.raises(ValueError):
+        model.read_probe(tmp_path / "r.txt")
+
+
+def test_offset_sigma_of_known_offsets():
+    offsets = np.array([[1e-3, -1e-3, 3e-3], [-3e-3, 0.0, 0.0]])
+    assert model.offset_sigma(offsets) == pytest.approx(np.sqrt(20e-6 / 5))
+    assert model.offset_sigma(2 * offsets) == pytest.approx(2 * model.offset_sigma(offsets))
+    assert model.offset_sigma(offsets + 5e-3) == pytest.approx(model.offset_sigma(offsets))
+    with pytest.raises(ValueError):
+        model.offset_sigma([1e-3])
+    with pytest.raises(ValueError):
+        model.offset_sigma([1e-3, np.nan, 2e-3])
+
+
+def test_staircase_thresholds_lie_half_a_step_below_the_first_high_step():
+    time = np.arange(0, 12e-9, 1e-12)
+    instants = np.arange(10) * 1e-9 + 0.5e-9
+    steps = -5e-3 + 1e-3 * np.arange(10)
+    flip = np.array([3.5e-9, 7.5e-9])   # outputs go high between the 4th and 5th and the 8th and 9th reads
+    decisions = np.where(time[:, None] > flip[None, :], 0.3, -0.3)
+    assert model_fit.staircase_thresholds(time, decisions, instants, steps) == pytest.approx([-1.5e-3, 2.5e-3])
+    assert model_fit.staircase_thresholds(time, decisions[:, ::-1], instants, steps) == pytest.approx([2.5e-3, -1.5e-3])
+    with pytest.raises(ValueError):
+        model_fit.staircase_thresholds(time, np.full((time.size, 1), 0.3), instants, steps)
+    with pytest.raises(ValueError):
+        model_fit.staircase_thresholds(time, np.full((time.size, 1), -0.3), instants, steps)
+    with pytest.raises(ValueError):
+        model_fit.staircase_thresholds(time, decisions, instants, steps[::-1])
+
+
+def test_bias_must_be_steady_at_the_first_sample():
+    time = np.arange(0, 100e-9, 1e-9)
+    vbn = 0.7 * (1 - np.exp(-time / 5e-9))
+    model_fit.bias_steady(time, vbn, 40e-9)
+    with pytest.raises(ValueError):
+        model_fit.bias_steady(time, vbn, 10e-9)
+
+
+def test_staircase_file_holds_the_steps_and_every_centre(tmp_path):
+    path = model.write_staircase(tmp_path / "l.spice", adc.ideal_transitions(1.0), model.COARSE)
+    lines = path.read_text().splitlines()
+    assert lines[0] == ".param settle=10 levels=51 vstart=-0.025 vstep=0.001"
+    assert lines[1].split()[1] == "centre1=-0.4375" and lines[1].split()[-1] == "centre15=0.4375"
+    assert len(lines[1].split()) == 16
+
+
+def test_included_files_replace_their_markers(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n.include SIGNOFF_HEADER\n.include SIGNOFF_NETLIST\n.include LEVELS\n.end\n")
+    deck = model.render(tmp_path / "deck.sp", tmp_path, "h.spice", "n.spice", includes={"LEVELS": "l.spice"})
+    assert ".include l.spice" in deck.read_text().splitlines()
+    with pytest.raises(ValueError):
+        model.render(tmp_path / "deck.sp", tmp_path, "h.spice", "n.spice", includes={"STEPS": "s.spice"})
+
+
+# THE SEEDS BENCH
+
+def test_agreement_counts_equal_codes():
+    assert model_seeds.agreement([1, 2, 3, 4], [1, 2, 3, 4]) == 100.0
+    assert model_seeds.agreement([1, 2, 3, 4], [1, 2, 0, 0]) == 50.0
+    assert model_seeds.agreement([1, 2, 0, 0], [1, 2, 3, 4]) == 50.0
+    assert model_seeds.agreement([4, 3, 2, 1], [1, 2, 3, 4]) == 0.0
+    with pytest.raises(ValueError):
+        model_seeds.agreement([1, 2, 3], [1, 2, 3, 4])
+    with pytest.raises(ValueError):
+        model_seeds.agreement([], [])
+
+
+def test_same_device_needs_equal_nonzero_probes():
+    assert model_seeds.same_device(-1.751211951e-3, -1.751211951e-3)
+    assert not model_seeds.same_device(-1.751211951e-3, -1.751211951e-3 * 1.001)
+    assert not model_seeds.same_device(-1.751211951e-3, 1.751211951e-3)
+    assert not model_seeds.same_device(0.0, 0.0)
+
+
 # THE MODEL IN ICARUS
 
 def parameters(**changes):
     values = {f"threshold_{k}": (k - 8) * LSB for k in range(1, 16)}
     values.update(preamp_gain=100.0, preamp_limit=1.0, preamp_tau=1e-13, track_gain=10.0, swing=0.3,
                   track_tau=1e-13, aperture=100e-12, regen_tau=50e-12, resolve_v=0.15, clk_to_q=300e-12,
-                  bias_settle=50e-9)
+                  bias_settle=50e-9, bias_release=30e-9)
     values.update(changes)
     return values
 
@@ -326,14 +562,40 @@ def test_codes_are_unknown_in_power_down_and_while_the_bias_settles(tmp_path):
     result = run_model(program, write_parameters(tmp_path / "p.txt", parameters()), tmp_path / "out.txt", [])
     assert result.returncode == 0, result.stdout + result.stderr
     rows = [line.split() for line in (tmp_path / "out.txt").read_text().splitlines()]
-    # PD falls at 41 ns and the bias settles 50 ns later, so the first valid sample is taken
-    # at 91.1 ns and read before the second edge after it.
-    assert len(rows) == 80
-    for time, pd, code in rows:
-        if float(time) < 94:
-            assert code == "xxxx", (time, pd, code)
-        else:
-            assert code == "1001", (time, pd, code)
+    # PD falls at 41 ns and the bias settles 50 ns later, so the first valid sample is taken at
+    # 91.1 ns and read before the second edge after it. PD is high again from 131 ns to 150 ns
+    # but for 135 to 145 ns; codes are then unknown to the end of the record at 218.9 ns, and
+    # valid from 200 ns on again, read from 204.9 ns.
+    assert len(rows) == 110
+    for time, pd, code, _ in rows:
+        valid = 94 < float(time) < 131 or float(time) > 204
+        assert code == ("1001" if valid else "xxxx"), (time, pd, code)
+
+
+def test_bias_ok_rises_its_release_after_pd_falls_and_never_early(tmp_path):
+    program = compile_bench(tmp_path, ROOT / "tests/cases/model_power_down_tb.sv")
+    result = run_model(program, write_parameters(tmp_path / "p.txt", parameters()), tmp_path / "out.txt", [])
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = [line.split() for line in (tmp_path / "out.txt").read_text().splitlines()]
+    # bias_release 30 ns: high from 71 ns until PD rises at 131 ns. The release scheduled by
+    # PD's fall at 135 ns would come at 165 ns, after PD has risen again at 145 ns, so it is
+    # dropped, and BIAS_OK rises at 180 ns, 30 ns after the last fall.
+    for time, pd, _, bias_ok in rows:
+        high = 71 < float(time) < 131 or float(time) > 180
+        assert bias_ok == ("1" if high else "0"), (time, pd, bias_ok)
+    late = run_model(program, write_parameters(tmp_path / "q.txt", parameters(bias_release=60e-9)),
+                     tmp_path / "late.txt", [])
+    assert late.returncode == 0, late.stdout + late.stderr
+    rows = [line.split() for line in (tmp_path / "late.txt").read_text().splitlines()]
+    assert [row[3] for row in rows if 95 < float(row[0]) < 101] == ["0", "0", "0"]
+    assert [row[3] for row in rows if 101 < float(row[0]) < 107] == ["1", "1", "1"]
+
+
+def test_a_parameter_file_without_bias_release_stops_the_model(tmp_path):
+    program = compile_bench(tmp_path)
+    values = parameters()
+    del values["bias_release"]
+    assert run_model(program, write_parameters(tmp_path / "p.txt", values), tmp_path / "out.txt").returncode != 0
 
 
 def test_a_bubble_takes_the_encoder_equations_answer(tmp_path):

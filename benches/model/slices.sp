@@ -8,11 +8,11 @@ frameflash model: thresholds, track path, L1 regeneration and clock-to-output of
 * The clock rests high through the triangle, so every L1 tracks: a triangle over the full
 * input range gives the thresholds and the static transfer. The clock then runs, first under
 * 32 samples of the near-Nyquist sine, which give the track path as the slices work, then
-* under seven samples of single levels and ramps after one idle sample.
+* under eleven samples of single levels and ramps after one idle sample.
 .param rate=500e6 period={1/rate}
 .param lsb=0.0625 span=0.56 sweep=6n
 .param sine_start={4*sweep + 1n} clock_start={sine_start + period/2} sine_samples=32 warm=4
-.param samples={sine_samples + 8} small=0.2m slope=0.75e9 vernier=24p
+.param samples={sine_samples + 12} slope=0.75e9 vernier=24p
 .param stop={clock_start + (samples - 1)*period + 1.2n}
 
 * The sine's samples fall half a sample's phase step (360/128 degrees) away from those of the
@@ -24,7 +24,7 @@ frameflash model: thresholds, track path, L1 regeneration and clock-to-output of
 .csparam rate={rate} span={span} sweep={sweep} amplitude={amplitude} frequency={frequency}
 .csparam phase={phase} sine_start={sine_start} sine_on={sine_on} sine_off={sine_off}
 .csparam clock_start={clock_start} sine_samples={sine_samples} warm={warm} samples={samples}
-.csparam small={small} slope={slope} vernier={vernier} stop={stop}
+.csparam slope={slope} vernier={vernier} stop={stop}
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -52,8 +52,9 @@ rclkn clknsrc clkn 50
 * slope, up and down in turn, each crossing zero 24 ps later against its own clock edge than
 * the one before, so that their codes bracket the instant at which the slices sample. Ramp
 * sample 0 lies half an LSB below slice 8's threshold. The last ramp is cut short after its
-* sample, so that the preamplifiers have settled when ramp samples 5 and 6, 0.2 mV above and
-* below slice 8's threshold, start L1's regeneration.
+* sample, so that the preamplifiers have settled when samples 5 to 10 start L1's regeneration
+* from steady levels 1, 5 and 9 mV to either side of slice 8's ideal threshold. Under mismatch
+* one of them still lies within 2 mV of the threshold for offsets up to 11 mV.
 .param half={lsb/2}
 .param edge0={clock_start + (sine_samples + 1)*period + 25p}
 .param cross1={edge0 + 1*period + (1 - 2.5)*vernier}
@@ -68,8 +69,12 @@ vtriangle triangle 0 pwl(0 {-span} {2*sweep} {span} {4*sweep} {-span} {4*sweep +
 + {cross2 - span/slope} {span} {cross2 + span/slope} {-span}
 + {cross3 - span/slope} {-span} {cross3 + span/slope} {span}
 + {cross4 - span/slope} {span} {edge0 + 4*period + 0.5n} {slope*(cross4 - edge0 - 4*period - 0.5n)}
-+ {edge0 + 4*period + 0.55n} {small}
-+ {edge0 + 5*period + 0.55n} {small} {edge0 + 5*period + 0.6n} {-small})
++ {edge0 + 4*period + 0.55n} 1m
++ {edge0 + 5*period + 0.55n} 1m {edge0 + 5*period + 0.6n} -1m
++ {edge0 + 6*period + 0.55n} -1m {edge0 + 6*period + 0.6n} 5m
++ {edge0 + 7*period + 0.55n} 5m {edge0 + 7*period + 0.6n} -5m
++ {edge0 + 8*period + 0.55n} -5m {edge0 + 8*period + 0.6n} 9m
++ {edge0 + 9*period + 0.55n} 9m {edge0 + 9*period + 0.6n} -9m)
 bsine sine 0 v = (time > sine_on && time < sine_off) ? amplitude*sin(2*pi*frequency*(time - sine_start) + phase*pi/180) : 0
 ediff diff 0 value={v(triangle) + v(sine)}
 einp inpsrc 0 value={1.2 + v(diff)/2}
@@ -143,6 +148,6 @@ wrdata slices.txt v(clkp)-v(clkn) v(xcore.cksp)-v(xcore.cksn) v(diff) v(vinp)-v(
 + v(xcore.xslice13.amp_p)-v(xcore.xslice13.amp_n)
 + v(xcore.xslice14.amp_p)-v(xcore.xslice14.amp_n)
 + v(xcore.xslice15.amp_p)-v(xcore.xslice15.amp_n)
-print rate span sweep amplitude frequency phase sine_start sine_on sine_off clock_start sine_samples warm samples edge0 small slope vernier > slices_stimulus.txt
+print rate span sweep amplitude frequency phase sine_start sine_on sine_off clock_start sine_samples warm samples edge0 slope vernier > slices_stimulus.txt
 .endc
 .end
