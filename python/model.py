@@ -255,14 +255,16 @@ def clocked_thresholds(folder, header, netlist, centres, staircase, name, contro
     return np.asarray(centres) + model_fit.staircase_thresholds(time, columns[:, 1:], instants, steps)
 
 
-def measure_offsets(folder, header, netlist, seeds=OFFSET_SEEDS):
-    """Every slice's clocked offset under mismatch at each seed, against its ideal threshold,
-    (k - 8) LSB. Results are (seeds, slices), in V."""
-    ideal = adc.ideal_transitions(1.0)
+def measure_offsets(folder, header, netlist, centres, seeds=OFFSET_SEEDS):
+    """Every slice's clocked offset under mismatch at each seed, against its threshold without
+    mismatch (centres, from the slices deck at the same corner). Each staircase climbs about
+    that threshold, so a slice whose taps are wrong is still found. Results are (seeds,
+    slices), in V."""
+    centres = np.asarray(centres, dtype=float)
     found = []
     for seed in seeds:
         run_header = mismatch_header(header, seed, folder / f"header_seed{seed}.spice")
-        found.append(clocked_thresholds(folder, run_header, netlist, ideal, COARSE, f"seed{seed}") - ideal)
+        found.append(clocked_thresholds(folder, run_header, netlist, centres, COARSE, f"seed{seed}") - centres)
     return np.array(found)
 
 
@@ -400,7 +402,8 @@ def main():
         raise SystemExit("the model bench draws its own offsets and must run without mismatch samples")
 
     parameters, fit = characterise(folder, header, netlist, corner)
-    offsets = measure_offsets(folder, header, netlist)
+    static = [parameters[f"threshold_{k}"] for k in range(1, model_fit.SLICES + 1)]
+    offsets = measure_offsets(folder, header, netlist, static)
     sigma = offset_sigma(offsets)
 
     program = build(folder)

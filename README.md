@@ -24,8 +24,8 @@ runs at the replica's VDS, and the tails' output conductance does not move the s
                                                   │
                   encoder: XOR to Gray ─ rank G ─ XOR to binary ─ rank B ──► DP/DN[3:0]
  CLKP/CLKN ── clkbuf ── CKS to L1 and L2, CKE to ranks G and B
- VREF ── bias: divider, replica, OTA, start-up, power-down ── VBN to every tail
- SEQCLK, RST_N, EN, WAKE_COUNT[3:0] ── wake_seq ── PD to the bias, READY
+ VREF ── bias: divider, replica, OTA, start-up, power-down ── VBN to every tail, BIAS_OK
+ SEQCLK, RST_N, EN, WAKE_COUNT[3:0], BIAS_OK ── wake_seq ── PD to the bias, READY
 ```
 
 ## Results
@@ -148,23 +148,23 @@ the 30 minutes and 120 CPU-minutes aimed at (bench times in the design review).
 
 ## The model in a system testbench
 
-rtl/frameflash_model.sv has the core's pins: VINP and VINN as reals, the sampling clock, PD
-and the four output bits. Put it beside wake_seq as on the chip, with wake_seq's PD on the
-model's PD:
+rtl/frameflash_model.sv has the core's pins: VINP and VINN as reals, the sampling clock, PD,
+the four output bits and BIAS_OK. Put it beside wake_seq as on the chip, with wake_seq's PD
+on the model's PD and the model's BIAS_OK on wake_seq's:
 
 ```systemverilog
 real vinp, vinn;
-logic clk, seqclk, rst_n, en, pd, ready;
+logic clk, seqclk, rst_n, en, pd, bias_ok, ready;
 logic [3:0] code;
-wake_seq        u_seq (.seqclk, .rst_n, .en, .wake_count(4'd13), .pd, .ready);
-frameflash_model u_adc (.vinp, .vinn, .clk, .pd, .d(code));
+wake_seq        u_seq (.seqclk, .rst_n, .en, .bias_ok, .wake_count(4'd13), .pd, .ready);
+frameflash_model u_adc (.vinp, .vinn, .clk, .pd, .d(code), .bias_ok);
 ```
 
 With no plusarg it runs with the typical figures of the model bench; `+model_params=FILE`
 takes a corner's parameters (the `model_params.txt` that the model bench writes in its run
-folder), and `+offset_sigma=0.01 +seed=N` draws random slice offsets. Codes are 4'bx (0 in
-Verilator) until the bias has settled after PD falls, and follow the sample 1.5 clock periods
-later. It runs in Icarus (`iverilog -g2012`) and Verilator.
+folder), and `+offset_sigma=0.005 +seed=N` draws random slice offsets. BIAS_OK rises at the
+corner's release time after PD falls. Codes are 4'bx (0 in Verilator) until the bias has
+settled after PD falls, and follow the sample 1.5 clock periods later. It runs in Icarus (`iverilog -g2012`) and Verilator.
 
 ## Pins
 
@@ -178,7 +178,7 @@ later. It runs in Icarus (`iverilog -g2012`) and Verilator.
 | SEQCLK | input | CMOS | 100 MHz sequencer clock |
 | RST_N | input | CMOS | sequencer reset, asynchronous assert |
 | EN | input | CMOS, asynchronous | burst enable, low powers down |
-| WAKE_COUNT[3:0] | input | CMOS, static | SEQCLK cycles from bias release to READY |
+| WAKE_COUNT[3:0] | input | CMOS, static | SEQCLK cycles from bias release to READY; READY also waits for BIAS_OK |
 | READY | output | CMOS | codes are valid |
 | DP[3:0], DN[3:0] | output | CML | binary code, valid 1.5 clock periods after sampling |
 
