@@ -13,10 +13,10 @@ reference, so the 300 mV swing holds over supply and temperature without trim.
 
 - 4 bits, 1.0 V peak-to-peak differential full scale (62.5 mV LSB), 50 ohm source
 - 500 MS/s; every code present at 1 GS/s at typical (stretch figure)
-- ENOB 3.9 bit at near-Nyquist input, typical
-- about 32 mW at 500 MS/s, under 2 uA in power-down
-- READY 151 ns after EN with the count used in test (13); least count that meets the code
-  error: 4 to 7 SEQCLK cycles over the corners
+- ENOB 3.9 bit at near-Nyquist input, typical (3.5 bit at the slow, hot corner)
+- about 33 mW at 500 MS/s, under 2.5 uA in power-down
+- READY 151 ns after EN with the count used in test (13), and never before the bias block's
+  BIAS_OK, so a supply ramp with EN already high cannot raise it early
 - one comparator slice 48.32 x 20.18 um, fifteen on a 20.2 um pitch
 
 Every figure in this datasheet comes from simulation; nothing has been measured on silicon.
@@ -156,8 +156,8 @@ Notes on the table:
 
 - The transition error of 0 LSB means that every transition lies within the ramp's 1/16 LSB
   resolution of its ideal place.
-- The code errors of 1 LSB after READY are decisions on samples close to a threshold at the
-  peaks of the wake bench's sine.
+- The code error of 1 LSB after READY (ff_hot) is a decision on a sample within 1/4 LSB of a
+  threshold; every sample clear of the thresholds by more has its exact code.
 - The sequencer's slacks are at the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
   1.95 V) standard-cell Liberty, the nearest the kit has to the specified range; no Liberty
   covers 125 C.
@@ -203,8 +203,9 @@ A BIAS_OK low shorter than a SEQCLK cycle that falls between two edges is not se
 of BIAS_OK inside a flop's setup window can move READY by one cycle.
 
 The wake bench (transistors, the sequencer's logic in the simulator) runs with WAKE_COUNT 13:
-READY comes WAKE_READY after EN at every corner, BIAS_OK having risen BIAS_OK_LEAD before it,
-and every sample after READY is within WAKE_ERROR of its ideal code. The ideal code is taken
+READY comes 151.0 to 151.1 ns after EN at every corner, BIAS_OK having risen 31.9 to 84.7 ns
+before it, and every sample after READY is within 1 LSB of its ideal code (0 LSB at tt,
+ss_cold and ss_hot). The ideal code is taken
 from the input at the slices' own sampling instant: CKS falls about 300 ps (390 ps at ss_hot)
 after the pins' clock, and the preamplifier and L1's track path delay the input by about
 the same, so the slices decide on the input 320 to 390 ps before CKS falls. The wake post
@@ -221,8 +222,9 @@ Supply ramp
 -----------
 
 With EN and RST_N high while VDD ramps from 0 in 1 us, BIAS_OK rises only once the supply
-carries the replica in saturation: RAMP_VDD. READY follows two SEQCLK edges later, and every
-sample after it is within RAMP_ERROR of its ideal code (wake_ramp bench, every corner). A
+carries the replica in saturation: at 1.22 V (ff_hot), 1.37 V (ss_hot), 1.42 V (tt) and
+1.59 V (ss_cold). READY follows 14.7 to 20.0 ns later, and every sample after it is within
+1 LSB of its ideal code (wake_ramp bench, every corner). A
 BIAS_OK from the start-up sensor alone rose with VDD between 0.91 and 1.32 V, before the
 gates could decide (design notes).
 
@@ -232,11 +234,36 @@ Power-down entry and exit
 EN low drops READY and raises PD together, on the second SEQCLK rising edge after EN falls
 (EN passes the same two synchroniser flops). PD pulls every tail gate (VBN) to VSS, opens the
 swing divider, turns the start-up, the OTA's floor and the bias-good comparators off and
-holds BIAS_OK low; only leakage remains (PD_CURRENT). The ladder's bench references are
+holds BIAS_OK low; only leakage remains (0.22 uA at tt, 2.32 uA at ff_hot). The ladder's bench references are
 switched off by the system. EN low for one cycle during a wake restarts the count, and so
 does a reset. On exit the start-up injects current into the replica until it carries 30 to
-75 % of its final value, then releases; the loop settles within 1 % in at most BIAS_SETTLE on
-the bias block alone and CORE_SETTLE on the converter's own VBN net.
+75 % of its final value, then releases; the loop settles within 1 % in at most 71.8 ns on
+the bias block alone and 86.5 ns on the converter's own VBN net.
+
+Power
+-----
+
+Active power is every source's delivered power at 500 MS/s, with no credit for the power that
+VREFB absorbs: 32.9 mW at tt (sine bench). By block at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+   * - slices
+     - 13.39
+   * - encoder
+     - 8.74
+   * - clock buffer
+     - 8.69
+   * - bias, with VREF's divider
+     - 1.32
+   * - ladder, with the power VREFB sinks
+     - 0.76
+
+The slices' tails are summed one by one; the encoder and clock buffer count their unit tails
+at the current of one tail of each kind, and the bias takes what remains of VDD's current.
 
 Input common mode
 -----------------
@@ -267,9 +294,9 @@ Using the model
 The real-number model, rtl/frameflash_model.sv, sits beside wake_seq in a SystemVerilog
 testbench as the two sit on the chip (the README shows the instances). Its equations:
 
-- the differential input passes the preamplifier and L1 while the clock is high, each a
-  clipped stage with its own pole (preamplifier gain about 2.6 and 210 to 280 ps, L1 about
-  1.3 and 110 to 150 ps over the corners);
+- the differential input passes the preamplifier, a stage that limits as tanh with its own
+  pole and a short pure delay, and L1 while the clock is high, a clipped stage with its own
+  pole; both poles are fitted on a clocked near-Nyquist sine at the corner;
 - each slice samples a fixed aperture after the clock falls and compares with its own
   threshold, taken from the transistor ladder and slices at the same corner;
 - L1 regenerates with its time constant (80 to 150 ps) and must reach its decision level in
@@ -277,12 +304,16 @@ testbench as the two sit on the chip (the README shows the instances). Its equat
 - the thermometer code passes the XOR encoder's Gray and binary equations with its ranks, so
   a single bubble gives the transistor encoder's answer; the code is out 1.5 periods after
   sampling;
-- after PD falls the codes are unknown until the bias settling time of that corner.
+- after PD falls the codes are unknown until the bias settling time of that corner, and the
+  output bias_ok rises at the corner's BIAS_OK release time, as the bias block's does.
 
 Parameters: ``+model_params=FILE`` (the file that the ``model`` bench writes at each corner;
 without it the typical figures), and ``+offset_sigma=VOLTS +seed=N`` for random slice offsets,
-off by default. The model's figures at each corner, and the ENOB over 100 draws of 10 mV
-offsets, are in the characteristics table and in the model bench's output (``make model``).
+off by default. The model's figures at each corner are in the characteristics table and in
+the model bench's output (``make model``). Its ENOB over 100 offset draws uses the sigma of 30
+clocked offsets (fifteen slices at two seeds) that the model bench measures under mismatch at
+the same corner, 3.35 to 4.00 mV, not the offset bench's 5.26 to 6.22 mV of slice 8 alone; the
+mean over the draws is 3.69 bit at ss_hot and 3.86 to 3.94 bit elsewhere.
 
 Layout
 ------

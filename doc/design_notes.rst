@@ -565,3 +565,22 @@ Fix
    10 mV. The transistors' own loss at ss_hot is the preamplifier's pole and its limiting near
    the peaks; widening that path means a smaller pair or a lighter load, which the averaging
    network will change, so the 3.8 bit goal stays open.
+
+Wake reference instant
+----------------------
+
+Symptom
+   Taking each sample's ideal code from the input at the CKS fall, about 300 ps after the pins'
+   clock, gave 7 samples off their exact code at tt although they lay more than 1/4 LSB from
+   every threshold (wake bench, extracted slice). At the pins' clock the same record had none.
+Cause
+   The preamplifier and L1's track path delay the input on its way to the latch by about as
+   much as the clock buffer delays the clock: the model bench fits 221 and 144 ps at tt. The
+   input that the slices decide on is the one about 365 ps before CKS falls, close to the
+   pins' crossing. Scanning the reference instant, every code of the record is exact from 570
+   to 170 ps before the CKS fall.
+Fix
+   The wake post takes the input at the CKS fall less a track delay that it finds from the
+   record (the delay with the least summed code error, the middle of its run), as a sine fit
+   finds its phase, and prints it. A fixed delay is latency, not error, so this leaves every
+   code error in. CI finds 279 to 366 ps over the corners.

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases by hand and found seven faults, R1 to R7. A later reading of the plan and the
-specification added case S1, and a review of the first transistor cut, with its short
-benches run once at the crossings of the specification's ranges, found C1 to C5. Each fault
+specification added case S1, a review of the first transistor cut, with its short benches
+run once at the crossings of the specification's ranges, found C1 to C5, and a review of the
+built specification found C6 to C12, most of them benches that looked where the converter is
+strong. Each fault
 is fixed in the circuit or the benches, and each is covered by a bench that runs in CI at
 every corner unless the table says otherwise. Figures are from the whole ``signoff run
 signoff/frameflash.toml`` of CI (``build/signoff/frameflash/report.json``) unless the table
@@ -140,6 +142,69 @@ netlist in all fifteen positions; the other blocks are schematics.
        code; worst transition 1.75, 0.25, 0.125 and 0.75 LSB. The README states 1.1 to 1.3 V
        as the range within 0.25 LSB.
 
+   * - C6
+     - Code-density figures cannot see a sparkle code, and the ramp post read every bit at a
+       fixed 100 ps before the clock fell, so it stopped at 1.5 GS/s.
+     - serious
+     - The ramp post counts samples more than one code from their step's ideal code, and
+       reads each bit in the middle of its own valid window, found from the waveform.
+     - ramp and ramp1g, rows ramp_sparkles (every corner) and ramp1g_sparkles (tt):
+       0 at every corner and at 1 GS/s in CI. Unit tests: one planted sparkle counts 1; an undecided bit fails.
+   * - C7
+     - The outer slices were never measured where they decide: offset on slice 8 only, and
+       the preamplifier's tail path read in code 11 with rank G's VDSAT.
+     - serious
+     - The offset bench measures slices 1, 8 and 15 in one transient, each on its own input
+       moved to its threshold. The swing bench reads slice 1's pair, cascode and unit tails,
+       each against its own VDSAT, at -7 and -8 LSB; the extracted slice's devices are named
+       after their nets (python/pex_merge.py) so that they can be probed. The VCAS follower
+       is 24 um, so that the outer tails keep 90 mV at the cold crossing.
+     - offset, rows offset_sigma_slice1 and offset_sigma_slice15 (10 mV): 4.10 to 4.74 mV and 3.97 to 4.35 mV in CI (slice 8: 5.26 to 6.22 mV).
+       swing: outer unit tails at least 124.5 mV at ss_cold in CI (row tail_margin, 100 mV); cascode
+       38.4 and 27.7 mV at ss_cold and in triode at the other corners (down to -265 mV) against a 50 mV target, open (design notes: the cascode runs in triode at
+       tt and the hot corners, and the outer thresholds move by well under a millivolt).
+       CKS and CKE lines: rows swing_cks_CORNER and swing_cke_CORNER with goals to 0.92 to
+       1.08 of tt, 0.924 to 1.043 in CI.
+   * - C8
+     - The wake bench took each sample's ideal code at the pin clock's crossing and timed
+       the bias from the first PD fall.
+     - serious
+     - The ideal code is taken at the slices' own input-referred instant: CKS's fall, saved
+       from the core, less the track path's delay, which the post finds from the record
+       (320 to 390 ps; CKS itself falls about 300 ps after the pins, so the reviewed 390 ps
+       lag does not hold). The bias is timed from the last PD fall.
+     - wake, row wake_exact_codes (every sample clear of the thresholds by 1/4 LSB has its
+       exact code): 0 at every corner in CI, with a track delay of 279 to 366 ps and code errors of at most 1 LSB (ff_hot). The datasheet's least WAKE_COUNT comes from the same post.
+   * - C9
+     - On a supply ramp READY rose with VDD at 0.89 V and VBN at 43 mV.
+     - serious
+     - The bias block's BIAS_OK (sensor released, loop regulating, replica tails above VSW/2,
+       low in power-down) into wake_seq, synchronised like EN; READY waits for the count and
+       for BIAS_OK. A BIAS_OK from the sensor alone was not enough (design notes).
+     - wake_ramp at every corner, rows ramp_ready_after_bias, ramp_wake_codes and
+       ramp_wake_exact_codes: in CI BIAS_OK rises with VDD at 1.22 to 1.59 V, READY 14.7 to 20.0 ns after it, every later code within 1 LSB and no exact-code error. startup rows bias_ok_time and bias_ok_in_power_down,
+       crossings row bias_ok_crossing. seq bench (18306 checks, 0 failures), reset test with bias_ok unknown, 0
+       and 1; the READY-early fault is still caught.
+   * - C10
+     - The model's agreement was tested at tt only, where it cannot fail, and its offset
+       draws used 10 mV.
+     - serious
+     - The model's preamplifier limits as tanh with a pure delay, its preamplifier and L1 poles are fitted on a clocked near-Nyquist sine, and its offset draws take the sigma of 30 clocked offsets that the model bench measures under mismatch at the same corner. A seeds bench compares the model with the transistors code by code at three mismatch seeds, the model taking that seed's thresholds; one device's mismatch is printed from every deck and must agree.
+     - model bench at every corner and goals enob_agreement_CORNER (0.1 bit): 0.010 (tt) and 0.083 (ff_hot) met, 0.150 (ss_cold) and 0.244 (ss_hot) open. seeds bench (rows seeds_enob_agreement, seeds_codes_agree): 0.082, 0.137 and 0.308 bit and 95.3, 92.2 and 90.6 % of codes agreeing, open (design notes, model loss at the slow corners).
+   * - C11
+     - Above 1 GS/s the binary chain misses rank B and codes sparkle.
+     - moderate
+     - Open until a faster mode with a shallower binary conversion is built.
+     - ``signoff sim studies/ramp.toml ramp_rate`` (tt, outside CI, C6 post): 1.5 GS/s no
+       missing code, worst transition 0.25 LSB, 2 sparkles; 2 GS/s no missing code,
+       0.375 LSB, 1 sparkle.
+   * - C12
+     - ENOB near Nyquist falls to 3.50 bit at ss_hot.
+     - serious
+     - The loss is the preamplifier's pole and its limiting near the peaks (design notes). The model now carries it (C10); widening the path needs a smaller pair or a lighter load, which the averaging network changes, so the goal stays open.
+     - sine at every corner, rows enob_CORNER (3.4 bit) and goals enob_goal_CORNER (3.8 bit):
+       3.93 (tt), 3.73 (ss_cold), 3.50 (ss_hot) and 3.87 bit (ff_hot) in CI; the 3.8 bit goal is open at ss_cold and ss_hot.
+
 Ramp under mismatch
 -------------------
 
@@ -167,15 +232,12 @@ of wall time and 26 CPU-minutes for this study and ``make ramp-cm`` together).
 Bench times
 -----------
 
-The whole run of CI on 8 cores, on the commit that added the model and the sequencer's bench,
-took 8.9 minutes of wall time and 56.0 CPU-minutes (user and system; first cut: 10.4 and 75;
-before the extracted slice, with the schematic slice: 20.0 and 126). A 2-core machine would
-take about 28 minutes. Three changes made the room: ngspice's KLU solver (a third off every
-run), the slice's extracted fingers written as one instance each (python/pex_merge.py), and a
-60 ps step cap in the converter benches in place of an output step that capped every step at
-10 to 17 ps (design notes). The times below are the wall time of each run in that CI run of
-signoff/frameflash.toml, from its deck or command being written to its log being closed, with
-eight runs sharing the cores.
+The whole run of CI on 8 cores, on the commit named in the README's results, took 18.2 minutes
+of wall time and 93.9 CPU-minutes (user and system; 56.0 on the commit before the supply-ramp
+wake, the outer slices and the model's rework, 126 with the schematic slice). A 2-core
+machine would take about 47 minutes. The times below are the wall time of each run in that
+CI run of signoff/frameflash.toml, from its deck or command being written to its log being
+closed, with eight runs sharing the cores.
 
 .. list-table::
    :header-rows: 1
@@ -183,51 +245,57 @@ eight runs sharing the cores.
    * - Bench
      - Runs
      - Time a run
-   * - ramp
+   * - wake_ramp
      - 4 corners
-     - 79 to 85 s
-   * - wake
-     - 4 corners
-     - 73 to 87 s
-   * - ramp1g
-     - tt
-     - 53 s
-   * - sine
-     - tt
-     - 48 s
-   * - clocks
-     - 4 corners
-     - 46 to 51 s
+     - 213 to 259 s
    * - model
      - 4 corners
-     - 36 to 48 s
+     - 117 to 129 s
+   * - seeds
+     - 3 samples at tt
+     - 119 to 128 s
+   * - wake
+     - 4 corners
+     - 57 to 75 s
+   * - ramp
+     - 4 corners
+     - 63 to 75 s
+   * - sine
+     - 4 corners
+     - 31 to 45 s
+   * - ramp1g
+     - tt
+     - 35 s
    * - encoder
      - 4 corners
-     - 35 to 43 s
+     - 32 to 36 s
+   * - clocks
+     - 4 corners
+     - 31 to 33 s
    * - startup
      - 4 corners
-     - 24 to 25 s
+     - 26 s
    * - swing
      - 4 corners
-     - 21 to 26 s
-   * - pd
-     - 4 corners
-     - 12 to 15 s
+     - 23 to 25 s
    * - offset
      - 30 samples at 4 corners
-     - 4 to 9 s
+     - 7 to 10 s
+   * - pd
+     - 4 corners
+     - 9 to 10 s
    * - swing_mismatch
      - 30 samples at tt and ss_cold
-     - 1 to 3 s
+     - 1 to 2 s
    * - flow
      - once
-     - 61 s
+     - 52 s
    * - seq, seqreset
      - once
-     - 6 s, 1 s
+     - 11 s, under 1 s
    * - stability
      - 4 corners
-     - 1 to 2 s
+     - 1 to 3 s
 
-The three planted faults took 93 s together, and signoff/crossings.toml and
-signoff/slice.toml ran in the same CI after them.
+The three planted faults of signoff/frameflash.toml took 296 s together, and
+signoff/crossings.toml and signoff/slice.toml ran in the same CI.

@@ -14,7 +14,10 @@ cancels. Lower-level clocks and XOR inputs come from followers in an isolated p-
 body on the source. The replica's four unit tails sit under an LVT cascode whose gate (VCAS)
 is held at the lower-level clock high, so they see the latch tails' drain voltage, and the
 preamplifier and clock-buffer tails sit under cascodes on the same VCAS. Every tail therefore
-runs at the replica's VDS, and the tails' output conductance does not move the swing.
+runs at the replica's VDS, and the tails' output conductance does not move the swing. The
+bias block raises BIAS_OK once its loop regulates with the replica in saturation, and the
+sequencer holds READY until both its count and BIAS_OK are there, so a slow supply ramp with
+EN already high cannot raise READY before the converter decides.
 
 ```
  VINP/VINN ──┬───────────────────────────────────┐
@@ -30,69 +33,112 @@ runs at the replica's VDS, and the tails' output conductance does not move the s
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/frameflash.toml` of CI on commit
-"Real-number model with its block-bench command and the swapped-tap fault", which writes
-`build/signoff/frameflash/report.json`. In every run the drawn slice's extracted netlist fills
-all fifteen positions (see Slice layout); the ladder, bias, clock buffer and encoder are
-simulated from their schematics with estimated wire loads. Mismatch rows use 30 fixed-seed
-samples. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and
-ff_hot (1.98 V, 125 C).
+Every figure below comes from the whole `signoff run` of CI on commit "Model bench centres
+each offset staircase on the slice's own threshold, so the swapped-tap fault is measured, not
+refused", which writes `build/signoff/NAME/report.json` for each configuration. In every run
+the drawn slice's extracted netlist fills all fifteen positions (see Slice layout); the ladder,
+bias, clock buffer and encoder are simulated from their schematics with estimated wire loads.
+Mismatch rows use 30 fixed-seed samples. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V,
+-40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
 | codes missing from the eighth-LSB ramp, 500 MS/s | 0 | 0, all sixteen codes at every corner | all |
 | transition error, same ramp | at most 0.5 LSB | 0 (below the ramp's 1/16 LSB resolution) | all |
 | ENOB, near-Nyquist sine (31 cycles in 64 samples) | at least 3.4 bit | 3.93 | tt only |
-| active power at 500 MS/s | at most 40 mW | 32.4 | tt only |
-| comparator offset, sigma of 30 samples | at most 10 mV | 5.94 | ff_hot |
-| swing of every gate type | 255 to 345 mV | 283 to 307 | ff_hot, ss_cold |
-| replica loop phase margin | at least 45 deg | 64.3 | ss_cold |
-| bias start-up to 1 % | at most 180 ns | 71.9 | ss_cold |
-| supply current in power-down | at most 50 uA | 1.80 | ff_hot |
+| active power at 500 MS/s | at most 40 mW | 32.9 | tt only |
+| comparator offset, sigma of 30 samples (slice 8) | at most 10 mV | 6.22 | ff_hot |
+| swing of every gate type | 255 to 345 mV | 282 to 306 | ff_hot, ss_cold |
+| replica loop phase margin | at least 45 deg | 63.1 | ss_cold |
+| bias start-up to 1 % | at most 180 ns | 71.8 | ss_cold |
+| supply current in power-down | at most 50 uA | 2.32 | ff_hot |
 | READY after EN, WAKE_COUNT 13 | at most 200 ns | 151.1 | ss_cold |
-| code error after READY | at most 1 LSB | 1 | tt |
+| code error after READY | at most 1 LSB | 1 | ff_hot |
 | codes missing at 1 GS/s (stretch) | 0 | 0 | tt only |
-| model ENOB, same sine record | at least 3.4 bit (3.7 stretch) | 3.87 to 4.00 | ss_hot |
-| model ENOB against the transistors' at tt | within 0.3 bit | 0.072 | tt only |
-| sequencer bench failures, reset test unknown outputs | 0, 0 | 0 of 7369 checks, 0 | none |
-| sequencer setup and hold slack, violations | at least 0 ns, 0 | 4.114 and 0.114 ns, 0 | slow, fast |
+| model ENOB, same sine record | at least 3.4 bit (3.7 stretch) | 3.75 to 3.96 | ss_hot |
+| model ENOB against the transistors' at tt | within 0.3 bit | 0.010 | tt only |
+| sequencer bench failures, reset test unknown outputs | 0, 0 | 0 of 18306 checks, 0 | none |
+| sequencer setup and hold slack, violations | at least 0 ns, 0 | 4.658 and 0.110 ns, 0 | slow, fast |
 
-The code errors of 1 LSB after READY are decisions on samples close to a threshold at the
-peaks of the test sine. The project holds further rows of its own, all met in the same run:
-tail headroom of at least 100 mV (least 128.8 mV, ss_cold), each gate's swing within 8 % of its
-own tt value (0.949 to 1.029), bias settling within 100 ns (87.0 ns on the converter's own VBN
-net at ss_cold), start-up release at 30 to 75 % of the unit current (34.8 to 49.4 %), CKE at
-most 30 ps behind CKS (it leads by 20.0 to 29.1 ps), clock levels and encoder codes.
+The project's own rows, met in the same run:
+
+- Ramp and 1 GS/s ramp: no sample more than one code from its step's ideal code (sparkles),
+  each bit read in the middle of its own valid window.
+- Outer slices: offset sigma of slices 1 and 15 is 4.10 to 4.74 mV and 3.97 to 4.35 mV (30
+  samples at each corner). With the input at -7 and -8 LSB, slice 1's unit tails keep at
+  least 124.5 mV of VDS - VDSAT (ss_cold).
+- Tail headroom of at least 100 mV on every tail type (least 124.5 mV, ss_cold), each gate's
+  swing within 8 % of its own tt value (0.949 to 1.027), and the CKS and CKE lines after
+  their followers within 0.924 to 1.043 of their tt value (255.5 mV at ff_hot).
+- Wake: every sample after READY that lies more than 1/4 LSB from every threshold has its
+  exact code, the reference taken at the slices' own sampling instant. READY comes 31.9 to
+  84.7 ns after BIAS_OK. BIAS_OK rises 37.6 to 80.7 ns after power-down release and stays low
+  in power-down. The bias settles within 86.5 ns on the converter's own VBN net (ss_cold).
+- Supply ramp (VDD from 0 in 1 us with EN and RST_N high, wake_ramp bench): BIAS_OK rises
+  with VDD at 1.22 (ff_hot), 1.37 (ss_hot), 1.42 (tt) and 1.59 V (ss_cold), READY 14.7 to
+  20.0 ns later, and every later code is within 1 LSB with no exact-code error.
+- ENOB of the same sine at every corner: 3.73 (ss_cold), 3.50 (ss_hot) and 3.87 bit
+  (ff_hot), against the project's 3.4 bit.
+- Start-up release at 35.5 to 50.1 % of the unit current, CKE 20.0 to 29.1 ps ahead of CKS,
+  clock levels and encoder codes.
+
+Open in `signoff/pending`, each with its best figure and reason: the 3.8 bit ENOB goal at
+ss_cold and ss_hot; the model's agreement with the transistors within 0.1 bit at ss_cold
+(0.150) and ss_hot (0.244), and under three mismatch seeds at tt (0.082 to 0.308 bit, 90.6 to
+95.3 % of codes agreeing against 95 %); slice 1's cascode margin against a 50 mV target (it
+runs in triode at tt and the hot corners, 38.4 mV at ss_cold, see the design notes); and the
+faster mode, above 1 GS/s, where codes sparkle.
+
+Active power at tt (sine bench, same run), counted as a user pays it: every source at the
+power it delivers, with no credit for the power that VREFB absorbs.
+
+| Block | Power (mW) |
+|---|---|
+| slices (15, every tail summed) | 13.39 |
+| encoder (94 unit tails) | 8.74 |
+| clock buffer (88 unit tails) | 8.69 |
+| bias, with VREF's divider, and leakage | 1.32 |
+| ladder, with the power VREFB sinks | 0.76 |
+| total | 32.90 |
+
+The clock buffer and encoder are counted as their unit tails at the current of one tail of
+each kind in the same run, and the bias as what remains of VDD's current.
 
 Swing under mismatch is held by the swing_mismatch bench (the real bias and clock buffer with
 one gate of each type, the slice extracted): every one of 30 samples at tt and ss_cold lies
-within 272.2 to 334.0 mV, with a sigma of 8.2 to 12.7 mV a gate type (same CI run).
+within 265.3 to 335.1 mV, with a sigma of 8.6 to 12.7 mV a gate type (same CI run).
 
 The crossings of the specification's ranges that the locked corners do not reach run in CI as
 `signoff/crossings.toml` (short benches, extracted slice): ss at -40 C with low passives at
 1.62 V, ss at -40 C with high passives at 1.98 V, ff at 125 C and 1.62 V with low passives, and
-tt with high and with low passives. In the same CI run every gate swings 289.7 to 308.6 mV
-there, every tail keeps at least 100.1 mV of VDS - VDSAT (L1 and L2 at ss, -40 C, 1.62 V, low
-passives), the bias settles within 59.3 ns, releases at 31.4 to 66.7 %, keeps 61.9 deg of phase
-margin, and the encoder makes no wrong code.
+tt with high and with low passives. In the same CI run every gate swings 288.7 to 308.1 mV
+there, every tail keeps at least 96.6 mV of VDS - VDSAT (slice 1's unit tails at -8 LSB at
+ss, -40 C, 1.62 V, low passives; row 90 mV), the bias settles within 59.2 ns, releases at 31.9
+to 68.2 %, raises BIAS_OK within 67.0 ns, keeps 60.6 deg of phase margin, and the encoder
+makes no wrong code.
 
 The input common-mode range over which every transition of the eighth-LSB ramp stays within
-0.25 LSB is 1.1 to 1.3 V (`make ramp-cm`, extracted slice, tt: 0.25 LSB at 1.1 V, 0.125 LSB at
-1.3 V, 0.75 LSB at 1.4 V, 1.75 LSB at 1.0 V; no code is missing at any of them). The ten-seed
-ramp under mismatch (`make ramp-mismatch`, extracted slice, tt) shows every code in every seed,
-with the worst transition 0.125 LSB in nine seeds and 0.25 LSB in one.
+0.25 LSB is 1.1 to 1.3 V (`make ramp-cm`, extracted slice, tt, run before the outer-slice and
+BIAS_OK changes: 0.25 LSB at 1.1 V, 0.125 LSB at 1.3 V, 0.75 LSB at 1.4 V, 1.75 LSB at 1.0 V;
+no code is missing at any of them). The ten-seed ramp under mismatch (`make ramp-mismatch`,
+same earlier run) shows every code in every seed, with the worst transition 0.125 LSB in
+nine seeds and 0.25 LSB in one. Neither study was run again on this commit.
 
 The real-number model (rtl/frameflash_model.sv) takes its fifteen thresholds, track path, L1
-regeneration, clock-to-output delay and bias settling from block benches of the extracted
-slices on the real ladder and of the bias block at the same corner (the `model` bench,
-python/model.py). In the same CI run it gives 4.00 bit at tt on the sine bench's record
-against the transistors' 3.93 (goal enob_agreement at most 0.3, 0.072), and
-3.87 to 4.00 bit over the four corners. Two swapped ladder taps (a planted
-fault) bring it to about 3.0 bit. The sequencer's self-checking bench around the model
-(rtl/tb_wake_seq.sv, Icarus) makes 7369 checks with no failure, its reset test leaves no
-unknown output, and the routed sequencer keeps 4.114 ns of setup and 0.114 ns of hold slack at the
-kit's slow and fast corners with a 5 % derate, with no routing, antenna or unrouted violation
-(`flow/run.sh`). The datasheet is doc/datasheet.rst.
+regeneration, clock-to-output delay, bias settling and BIAS_OK release from block benches of
+the extracted slices on the real ladder and of the bias block at the same corner (the `model`
+bench, python/model.py). Its preamplifier limits softly and lags by a pure delay, and its
+poles are fitted on a clocked near-Nyquist sine. In the same CI run it gives 3.94 bit at tt on
+the sine bench's record against the transistors' 3.93 (goal enob_agreement at most 0.3,
+0.010), and 3.88, 3.75 and 3.96 bit at ss_cold, ss_hot and ff_hot against 3.73, 3.50 and 3.87.
+Its offset draws use the sigma of 30 clocked offsets that the model bench measures under
+mismatch at the same corner (3.35 to 4.00 mV). Two swapped ladder taps (a planted fault)
+bring it to about 3.0 bit. The sequencer's self-checking bench around the model
+(rtl/tb_wake_seq.sv, Icarus) makes 18306 checks with no failure, with BIAS_OK before, with and
+after the count and falling during a burst; its reset test leaves no unknown output, and the
+routed sequencer keeps 4.658 ns of setup and 0.110 ns of hold slack at the kit's slow and fast
+corners with a 5 % derate, with no routing, antenna or unrouted violation (`flow/run.sh`). The
+datasheet is doc/datasheet.rst.
 
 ![Ramp at tt](doc/ramp_tt.png)
 
@@ -119,7 +165,8 @@ The converter's runs simulate the extracted slice in all fifteen positions. `mak
 signoff's extraction of the slice (`signoff extract`, which matches it to the schematic) and
 writes each device's fingers, which share all four nets, width and length, as one kit instance
 with `m` and `mult` set to the finger count (python/pex_merge.py): 168 extracted devices become
-42, and every extracted capacitor is kept. `mult` is the kit's parameter that scales mismatch by
+42, and every extracted capacitor is kept. A merged device whose nets are all labelled is named after them
+(gate, drain, source), so benches can probe the slice's devices by name. `mult` is the kit's parameter that scales mismatch by
 the whole area of the fingers. signoff/frameflash.toml and signoff/crossings.toml name that
 netlist as the slice's extracted netlist; with Magic's finger-by-finger netlist a converter run
 took about four times as long. The schematics write every unit tail, the replica's among them,
@@ -142,9 +189,10 @@ make datasheet  # the datasheet's table and plots, from the last whole signoff r
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test`, draws and
 extracts the slice (`make pex`), runs `signoff run` on every configuration in `signoff/` and prints
-`signoff/pending`, which is empty: all three configurations end in SIGNOFF PASS. On 8 cores, on
-the commit named under Results, it took 8.9 minutes of wall time and 56.0 CPU-minutes, within
-the 30 minutes and 120 CPU-minutes aimed at (bench times in the design review).
+`signoff/pending`. On the commit named under Results, crossings and slice end in SIGNOFF PASS
+and frameflash in SIGNOFF OPEN, on the pending rows alone (under Results). On 8 cores it took
+18.2 minutes of wall time and 93.9 CPU-minutes, within the 30 minutes and 120 CPU-minutes aimed
+at (bench times in the design review).
 
 ## The model in a system testbench
 
