@@ -2,50 +2,7 @@ frameflash near-Nyquist sine at 500 MS/s
 
 .include spice/frameflash_core.spice
 
-.param rate=500e6 period={1/rate}
-.param count=64 cycles=31 warm=8 amplitude=0.49
-.param frequency={cycles/count*rate}
-.param stop={(warm + count + 4) * period}
-.csparam warm={warm} count={count} cycles={cycles} vsupply={vdd} period={period} stop={stop}
-
-* SUPPLY AND REFERENCES
-vdd vdd 0 {vdd}
-vreft reft 0 1.45
-rreft reft vreft 2 $ reference buffer output
-vrefb refb 0 0.95
-rrefb refb vrefb 2
-vref ref 0 1.2
-rref ref vref 10
-vpd pdsrc 0 0
-rpd pdsrc pd 100
-
-* CLOCK
-* A CML driver at 300 mV a side, edges of 50 ps. CK falls, and the slices sample, at
-* half a period into each cycle.
-vclkp clkpsrc 0 pulse({vdd-0.45} {vdd-0.15} 0 50p 50p {period/2-50p} {period})
-vclkn clknsrc 0 pulse({vdd-0.15} {vdd-0.45} 0 50p 50p {period/2-50p} {period})
-rclkp clkpsrc clkp 50
-rclkn clknsrc clkn 50
-
-* INPUT
-* 31 cycles in 64 samples puts the input at 242 MHz, so adjacent samples nearly alternate
-* in sign. The 0.49 V differential amplitude stays inside the 1.0 Vpp full scale.
-vinpsrc inpsrc 0 sin(1.2 {amplitude/2} {frequency} 0 0 17)
-vinnsrc innsrc 0 sin(1.2 {-amplitude/2} {frequency} 0 0 17)
-rinp inpsrc vinp 50
-rinn innsrc vinn 50
-
-* CONVERTER
-xcore vinp vinn vreft vrefb vref clkp clkn pd bias_ok dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 vdd 0 frameflash_core
-cw_bias_ok bias_ok 0 20f $ route to the sequencer
-cl3p dp3 0 20f
-cl3n dn3 0 20f
-cl2p dp2 0 20f
-cl2n dn2 0 20f
-cl1p dp1 0 20f
-cl1n dn1 0 20f
-cl0p dp0 0 20f
-cl0n dn0 0 20f
+.include benches/sine_stimulus.spice
 
 * The error control sets the step and 60 ps caps it, off the period grid; a 10 ps cap gave
 * the same codes at tt in five times the time.

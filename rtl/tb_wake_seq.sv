@@ -269,11 +269,15 @@ module tb_wake_seq;
     repeat (count) @(posedge seqclk);
   endtask
 
-  // Sets EN at a phase after a SEQCLK rising edge and returns that edge's time.
-  task automatic set_en(input logic level, input real phase, output real seq_rise);
+  // Waits for a phase after the next SEQCLK rising edge and returns that edge's time.
+  task automatic after_edge(input real phase, output real seq_rise);
     @(posedge seqclk);
     seq_rise = $realtime;
     #(phase);
+  endtask
+
+  task automatic set_en(input logic level, input real phase, output real seq_rise);
+    after_edge(phase, seq_rise);
     en = level;
   endtask
 
@@ -389,9 +393,7 @@ module tb_wake_seq;
   // Each starts and ends in power-down with bias_ok low, as the bias block holds it there.
   // bias_ok is set at a phase after a SEQCLK rising edge, never on one.
   task automatic set_bias(input logic level, input real phase, output real seq_rise);
-    @(posedge seqclk);
-    seq_rise = $realtime;
-    #(phase);
+    after_edge(phase, seq_rise);
     bias_ok = level;
   endtask
 

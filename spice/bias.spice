@@ -93,7 +93,6 @@ xri1 inject inject1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xri2 inject1 inject2 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xri3 inject2 VBN VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 
-
 * REGULATION AND HEADROOM
 * On a slow supply ramp the sensor releases with VDD at 0.9 to 1.3 V, before the gates have
 * the headroom to decide. Two comparators hold BIAS_OK low until then. The first passes once
