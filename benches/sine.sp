@@ -2,6 +2,10 @@ frameflash near-Nyquist sine at 500 MS/s
 
 .include spice/frameflash_core.spice
 
+* RECORD
+* 31 cycles in 64 samples puts the input at 242 MHz, so adjacent samples nearly alternate
+* in sign. The 0.49 V differential amplitude stays inside the 1.0 Vpp full scale.
+.param count=64 cycles=31 amplitude=0.49 phase=17
 .include benches/sine_stimulus.spice
 
 * The error control sets the step and 60 ps caps it, off the period grid; a 10 ps cap gave

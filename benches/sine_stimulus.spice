@@ -1,5 +1,6 @@
-.param rate=500e6 period={1/rate}
-.param count=64 cycles=31 warm=8 amplitude=0.49
+.param rate=500e6 period={1/rate} warm=8
+* The including deck sets count, cycles, amplitude (V differential) and phase (degrees at
+* time zero).
 .param frequency={cycles/count*rate}
 .param stop={(warm + count + 4) * period}
 .csparam warm={warm} count={count} cycles={cycles} vsupply={vdd} period={period} stop={stop}
@@ -24,10 +25,8 @@ rclkp clkpsrc clkp 50
 rclkn clknsrc clkn 50
 
 * INPUT
-* 31 cycles in 64 samples puts the input at 242 MHz, so adjacent samples nearly alternate
-* in sign. The 0.49 V differential amplitude stays inside the 1.0 Vpp full scale.
-vinpsrc inpsrc 0 sin(1.2 {amplitude/2} {frequency} 0 0 17)
-vinnsrc innsrc 0 sin(1.2 {-amplitude/2} {frequency} 0 0 17)
+vinpsrc inpsrc 0 sin(1.2 {amplitude/2} {frequency} 0 0 {phase})
+vinnsrc innsrc 0 sin(1.2 {-amplitude/2} {frequency} 0 0 {phase})
 rinp inpsrc vinp 50
 rinn innsrc vinn 50
 

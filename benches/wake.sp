@@ -4,7 +4,7 @@ frameflash wake from power-down with the sequencer
 .include spice/frameflash.spice
 
 .param rate=500e6 period={1/rate}
-.param release=50.3n stop=300n
+.param release=50.3n stop=330n
 .csparam release={release} vsupply={vdd}
 
 * SUPPLY
@@ -28,6 +28,7 @@ rclkp clkpsrc clkp 50
 rclkn clknsrc clkn 50
 
 .include benches/wake_converter.spice
+.csparam record={record}
 
 * The error control sets the step and 60 ps caps it, off the period grid; a 17 ps cap gave
 * the same codes at tt in about twice the time.
@@ -35,7 +36,7 @@ rclkn clknsrc clkn 50
 
 .control
 save clkp clkn vinp vinn dp3 dn3 dp2 dn2 dp1 dn1 dp0 dn0 ready xadc.pd xadc.xcore.vbn
-save xadc.xcore.cksp xadc.xcore.cksn xadc.bias_ok
+save xadc.xcore.cksp xadc.xcore.cksn xadc.bias_ok vdd
 run
 
 * BIAS SETTLING ON THE CONVERTER'S OWN VBN NET
@@ -57,7 +58,7 @@ set wr_vecnames
 * The slices' clock last: the post takes each sample's ideal code from the input that the
 * slices decide on, before the clock's falling crossing.
 wrdata wave.txt v(clkp)-v(clkn) v(vinp)-v(vinn) v(dp3)-v(dn3) v(dp2)-v(dn2) v(dp1)-v(dn1) v(dp0)-v(dn0) v(ready)
-+ v(xadc.xcore.cksp)-v(xadc.xcore.cksn) v(xadc.bias_ok)
++ v(xadc.xcore.cksp)-v(xadc.xcore.cksn) v(xadc.bias_ok) v(xadc.pd) v(vdd)
 * PD and VBN for the datasheet's wake-up plot
 wrdata bias.txt v(xadc.pd) v(xadc.xcore.vbn)
 echo "vdd $&vsupply" > stimulus.txt
@@ -65,5 +66,7 @@ echo "release $&release" >> stimulus.txt
 echo "full_scale 1.0" >> stimulus.txt
 echo "wake_count 13" >> stimulus.txt
 echo "seq_period 10e-9" >> stimulus.txt
+echo "record $&record" >> stimulus.txt
+echo "power_down 1" >> stimulus.txt
 .endc
 .end

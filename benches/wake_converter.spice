@@ -14,8 +14,13 @@ vcount1 count1 0 0
 vcount0 count0 0 {vdd}
 
 * INPUT
-vinpsrc inpsrc 0 sin(1.2 0.225 39.0625e6)
-vinnsrc innsrc 0 sin(1.2 -0.225 39.0625e6)
+* 15 cycles in 32 samples, 234 MHz at 500 MS/s: the input moves up to 0.66 mV/ps, so a sample
+* taken 50 ps away from its steady instant is up to half an LSB off. Every 32nd sample repeats
+* the input, and the post judges each code after READY against the same phase in the last
+* record of the run.
+.param record=32 cycles=15
+vinpsrc inpsrc 0 sin(1.2 0.225 {cycles/record*rate})
+vinnsrc innsrc 0 sin(1.2 -0.225 {cycles/record*rate})
 rinp inpsrc vinp 50
 rinn innsrc vinn 50
 

@@ -28,7 +28,7 @@ export SETUP_SLACK_MARGIN = 0.05
 export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/corners.tcl
 
 # FLOORPLAN
-# About 45 cells (520 um2 with the repair and clock buffers) in a 40 um square core, a third
-# full, with room for the ten pins along its edges.
+# About 55 cells (600 um2 with the taps, repair and clock buffers) in a 40 um square core, two
+# fifths full, with room for the ten pins along its edges.
 export DIE_AREA  = 0 0 50 50
 export CORE_AREA = 5 5 45 45

@@ -1,5 +1,6 @@
 """The model bench: the converter's blocks on transistors, then records of the real-number model."""
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -17,21 +18,36 @@ BENCH = DECKS / "model_tb.sv"
 
 # RECORDS
 # The sine is the sine deck's: 31 cycles in 64 samples at 500 MS/s, 0.49 V differential,
-# 17 degrees at time zero. The long record keeps its frequency with 1983 cycles in 4096
-# samples. The ramp climbs from -9 LSB in 1/64 LSB steps, one a sample.
+# 17 degrees at time zero. The low sine is the sine_low deck's, 13 cycles at 0.354 V and 10
+# degrees. The long record keeps the first one's frequency with 1983 cycles in 4096 samples.
+# The ramp climbs from -9 LSB in 1/64 LSB steps, one a sample.
 RATE = 500e6
 LSB = 1.0 / adc.LEVELS
 SINE = {"count": 64, "cycles": 31, "amplitude": 0.49, "phase_deg": 17.0, "warm": 8}
+LOW = {"count": 64, "cycles": 13, "amplitude": 0.354, "phase_deg": 10.0, "warm": 8}
 LONG = dict(SINE, count=4096, cycles=1983)
 RAMP = {"steps": 18 * 64, "start": -9 * LSB, "step": LSB / 64, "warm": 8}
 DRAWS = 100
-# The offset sigma of the draws comes from the offsets deck under the kit's mismatch at these
-# seeds, 15 slices a seed, each slice's clocked threshold against its ideal one. The coarse
-# staircase is the offset deck's, reaching 5 sigma; the fine one finds thresholds about a
-# known centre.
+
+# OFFSETS
+# The offset draws take their sigma from the offsets deck under the kit's mismatch at these
+# seeds. Every slice of the converter, on the real ladder, clock buffer and encoder, climbs a
+# staircase about its own threshold without mismatch and comes down again, so each offset
+# holds the ladder's resistor mismatch at the slice's two taps, both preamplifier pairs and
+# L1's and L2's clocked offsets. The offset bench holds the same terms for slices 1, 8 and 15
+# alone, the other slices' clock pairs lumped, and reads a rising staircase in 1 mV steps, so
+# its thresholds also carry half the hysteresis. Slice 8 takes both pairs from tap 8, so the
+# ladder's mismatch cancels there. The outer slices (1 and 15) get their own sigma, as the
+# offset bench reports them apart. Each offset here is the middle of the thresholds from below
+# and above, and their step is the hysteresis. The coarse staircase reaches 24 mV, 4 sigma of
+# the offset bench's slice 8 at its worst corner, in 2 mV steps (0.4 mV rms on the middle of
+# two readings); the fine one finds thresholds about a known centre. Six periods of settling
+# are enough, because the operating point starts the bias at its working point; the search is
+# refused if VBN has not settled.
 OFFSET_SEEDS = (1, 2)
-COARSE = {"settle": 10, "levels": 51, "vstart": -25e-3, "vstep": 1e-3}
-FINE = {"settle": 10, "levels": 41, "vstart": -8e-3, "vstep": 0.4e-3}
+OUTER = (1, 15)
+COARSE = {"settle": 6, "levels": 25, "vstart": -24e-3, "vstep": 2e-3}
+FINE = {"settle": 6, "levels": 21, "vstart": -7.5e-3, "vstep": 0.75e-3}
 # L2 holds the decision of the sample taken at `sample` from the next rise of the slices'
 # clock; it is read this long after the sample, as the offset deck reads it.
 DECISION_HELD = 1.8e-9
@@ -140,19 +156,34 @@ def read_probe(path):
 
 # PARAMETERS
 
-def measure_slices(folder):
-    """Thresholds, track path, sampling instant, regeneration and clock-to-output from slices.sp."""
+def read_slices(folder):
+    """The slices deck's stimulus, time and columns."""
     stimulus = model_fit.read_printed(folder / "slices_stimulus.txt")
     time, columns = model_fit.read_columns(folder / "slices.txt", SLICE_COLUMNS)
+    return stimulus, time, columns
+
+
+def static_thresholds(run):
+    """Every slice's threshold from the slices deck's triangle, in V, with the spans of its two
+    ramps. `run` is what read_slices returns."""
+    stimulus, time, columns = run
+    sweep = stimulus["sweep"]
+    rising, falling = (0.0, 2 * sweep), (2 * sweep, 4 * sweep)
+    found, _ = model_fit.thresholds(time, columns[:, 3], columns[:, 9:9 + model_fit.SLICES], rising, falling)
+    return found, rising, falling
+
+
+def measure_slices(run, hysteresis):
+    """Thresholds, track path, sampling instant, regeneration and clock-to-output from the
+    slices deck's run, the slices' decisions taken with the clocked `hysteresis` (V)."""
+    stimulus, time, columns = run
     clock, slice_clock, source, pin = columns[:, 0], columns[:, 1], columns[:, 2], columns[:, 3]
     bits = columns[:, 5:9]
     latch = columns[:, 9:9 + model_fit.SLICES]
     preamp = columns[:, 9 + model_fit.SLICES:]
 
     # Static transfer from the triangle
-    sweep = stimulus["sweep"]
-    rising, falling = (0.0, 2 * sweep), (2 * sweep, 4 * sweep)
-    found, _ = model_fit.thresholds(time, pin, latch, rising, falling)
+    found, rising, falling = static_thresholds(run)
     gains = model_fit.transfer(time, pin, preamp, latch, found, rising, falling)
 
     # Clock edges: the sine's samples, one idle sample, then the ramp samples 0 to 10
@@ -168,8 +199,9 @@ def measure_slices(folder):
         raise ValueError(f"the clock fell {falls.size} times at the pins and {edges.size} at the slices, expected {samples}")
     ramps = sine_samples + 1
 
-    # Track path from the sine as the slices work
-    step = 1e-12
+    # Track path from the sine as the slices work, on a grid of half the preamplifier delays'
+    # 5 ps step
+    step = 2.5e-12
     grid = np.arange(stimulus["sine_on"], stimulus["sine_off"], step)
     level = np.interp(grid, time, pin)
     judged = grid >= edges[warm] - 0.5 * period
@@ -179,14 +211,15 @@ def measure_slices(folder):
     latch_grid = np.column_stack([np.interp(grid, time, latch[:, k]) for k in range(model_fit.SLICES)])
     track_fit = model_fit.track_pole(grid, on_grid, latch_grid, gains, windows)
     source_tau = model_fit.source_pole(time, source, pin, stimulus["sine_on"], stimulus["sine_start"] + 2e-9,
-                                       stimulus["sine_off"])
+                                       stimulus["sine_off"], step=1e-12)
 
     # Sampling instant: every slice's decision on the sine's samples and on ramp samples 1 to 4
-    poles = {"preamp_tau": preamp_fit["preamp_tau"], "track_tau": track_fit["track_tau"]}
+    poles = {"preamp_tau": preamp_fit["preamp_tau"], "track_tau": track_fit["track_tau"], "hysteresis": hysteresis}
     judged_edges = np.r_[warm:sine_samples, ramps + 1:ramps + 5]
     measured = model_fit.measured_decisions(time, latch, edges[judged_edges], DECIDED_AFTER)
+    step = 2e-12
     grid = np.arange(stimulus["sine_on"], edges[ramps + 4] + 0.5 * period, step)
-    apertures = np.arange(0.05e-9, 0.5 * period, 2e-12)
+    apertures = np.arange(0.05e-9, 0.5 * period, step)
     decided = model_fit.clocked_decisions(grid, np.interp(grid, time, pin), found, gains, poles,
                                           falls[:ramps + 5], rises[rises < falls[ramps + 4]], apertures)
     aperture, misses = model_fit.decision_instant(decided[judged_edges], measured, apertures)
@@ -206,6 +239,7 @@ def measure_slices(folder):
         "regen_tau": regen_tau,
         "resolve_v": 0.5 * swing,
         "clk_to_q": model_fit.clock_to_output(time, clock, bits, clocked),
+        "hysteresis": float(hysteresis),
     })
     fit = {
         "source_tau": source_tau,
@@ -230,50 +264,92 @@ def measure_bias(folder):
 
 
 def write_staircase(path, centres, staircase):
-    """The offsets deck's staircase and each slice's centre, as .param lines."""
+    """The offsets deck's staircase, up through `levels` steps and down again, and each slice's
+    centre: .param lines and the source vlevel on node `level`. Level j is flat from 0.3 ns
+    after sample settle+j-1, with 50 ps edges, and the deck's `sample`, `period` and `edge` place
+    it."""
+    count = int(staircase["levels"])
+    if count < 2 or staircase["vstep"] <= 0:
+        raise ValueError("the staircase needs two levels or more and a rising step")
+    values = [staircase["vstart"] + staircase["vstep"] * n for n in (*range(count), *reversed(range(count)))]
+    points = [f"0 {values[0]:.9g}"]
+    for j in range(1, len(values)):
+        change = f"sample + (settle + {j - 1})*period + 0.3n"
+        points.append(f"{{{change}}} {values[j - 1]:.9g} {{{change} + edge}} {values[j]:.9g}")
     lines = [".param " + " ".join(f"{name}={value:.9g}" for name, value in staircase.items()),
-             ".param " + " ".join(f"centre{k + 1}={value:.9g}" for k, value in enumerate(centres))]
+             ".param " + " ".join(f"centre{k + 1}={value:.9g}" for k, value in enumerate(centres)),
+             "vlevel level 0 pwl(" + points[0]]
+    lines += [f"+ {point}" for point in points[1:]]
+    lines[-1] += ")"
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
     return path
 
 
 def clocked_thresholds(folder, header, netlist, centres, staircase, name, control=()):
-    """Every slice's threshold as the clock runs, from the offsets deck: each slice climbs its
-    own staircase about its centre, and its threshold lies half a step below the first level at
-    which L2 holds a high decision."""
-    levels = write_staircase(folder / f"offsets_levels_{name}.spice", centres, staircase)
-    simulate(DECKS / "offsets.sp", folder, header, netlist, name=f"offsets_{name}.sp", control=control,
-             includes={"OFFSET_LEVELS": levels})
-    for kind in ("offsets", "offsets_stimulus"):
-        (folder / f"{kind}.txt").replace(folder / f"{kind}_{name}.txt")
-    stimulus = model_fit.read_printed(folder / f"offsets_stimulus_{name}.txt")
-    time, columns = model_fit.read_columns(folder / f"offsets_{name}.txt", 1 + model_fit.SLICES)
+    """Every slice's threshold as the clock runs, from below and from above, from the offsets
+    deck run in its own folder, folder/offsets_NAME: each slice climbs its own staircase about
+    its centre and comes down again. From below, the threshold lies half a step below the first
+    level at which L2 holds a high decision; from above, half a step above the first level at
+    which it holds a low one. Results are two arrays of slices, in V."""
+    place = pathlib.Path(folder) / f"offsets_{name}"
+    place.mkdir(exist_ok=True)
+    levels = write_staircase(place / "levels.spice", centres, staircase)
+    simulate(DECKS / "offsets.sp", place, pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve(),
+             control=control, includes={"OFFSET_LEVELS": levels.resolve()})
+    stimulus = model_fit.read_printed(place / "offsets_stimulus.txt")
+    time, columns = model_fit.read_columns(place / "offsets.txt", 1 + model_fit.SLICES)
     count = int(stimulus["levels"])
-    instants = stimulus["sample"] + (stimulus["settle"] + np.arange(count)) * stimulus["period"] + DECISION_HELD
+    instants = stimulus["sample"] + (stimulus["settle"] + np.arange(2 * count)) * stimulus["period"] + DECISION_HELD
     model_fit.bias_steady(time, columns[:, 0], instants[0])
     steps = stimulus["vstart"] + stimulus["vstep"] * np.arange(count)
-    return np.asarray(centres) + model_fit.staircase_thresholds(time, columns[:, 1:], instants, steps)
+    rising, falling = model_fit.updown_thresholds(time, columns[:, 1:], instants, steps)
+    centres = np.asarray(centres, dtype=float)
+    return centres + rising, centres + falling
 
 
 def measure_offsets(folder, header, netlist, centres, seeds=OFFSET_SEEDS):
-    """Every slice's clocked offset under mismatch at each seed, against its threshold without
-    mismatch (centres, from the slices deck at the same corner). Each staircase climbs about
-    that threshold, so a slice whose taps are wrong is still found. Results are (seeds,
-    slices), in V."""
+    """Every slice's clocked offset under mismatch at each seed, the middle of its thresholds
+    from below and above against its threshold without mismatch (centres, from the slices deck
+    at the same corner), and the hysteresis, the mean step between the two. Each staircase
+    climbs about that threshold, so a slice whose taps are wrong is still found. Offsets are
+    (seeds, slices), in V."""
     centres = np.asarray(centres, dtype=float)
-    found = []
-    for seed in seeds:
-        run_header = mismatch_header(header, seed, folder / f"header_seed{seed}.spice")
-        found.append(clocked_thresholds(folder, run_header, netlist, centres, COARSE, f"seed{seed}") - centres)
-    return np.array(found)
+
+    # The seeds' runs share nothing, so they run side by side, each on one thread.
+    def search(seed):
+        run_header = mismatch_header(header, seed, pathlib.Path(folder) / f"header_seed{seed}.spice")
+        return clocked_thresholds(folder, run_header, netlist, centres, COARSE, f"seed{seed}")
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(seeds)) as pool:
+        found = list(pool.map(search, seeds))
+    offsets = np.array([0.5 * (rising + falling) for rising, falling in found]) - centres
+    return offsets, mean_hysteresis([rising - falling for rising, falling in found])
 
 
-def offset_sigma(offsets):
-    """One sigma of the offsets about their mean."""
-    values = np.ravel(offsets)
-    if values.size < 2 or not np.all(np.isfinite(values)):
-        raise ValueError("too few offsets for a sigma")
-    return float(np.std(values, ddof=1))
+def mean_hysteresis(steps):
+    """Mean step between every slice's thresholds from below and from above. A mean below zero
+    means that the readings are swapped or garbled, and fails."""
+    steps = np.ravel(np.asarray(steps, dtype=float))
+    if steps.size == 0 or not np.all(np.isfinite(steps)):
+        raise ValueError("no finite threshold steps")
+    mean = float(np.mean(steps))
+    if mean < 0:
+        raise ValueError(f"the thresholds from above lie {-1e3 * mean:.3g} mV above those from below")
+    return mean
+
+
+def slice_sigmas(offsets, outer=OUTER):
+    """Sigma of the inner and of the outer slices' offsets, each group about its own mean.
+    `offsets` is (seeds, slices) with slices numbered from 1."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 2 or offsets.shape[0] < 2 or not np.all(np.isfinite(offsets)):
+        raise ValueError("offsets must hold every slice at two seeds or more")
+    chosen = np.zeros(offsets.shape[1], dtype=bool)
+    for number in outer:
+        if not 1 <= number <= offsets.shape[1]:
+            raise ValueError(f"there is no slice {number}")
+        chosen[number - 1] = True
+    return float(np.std(offsets[:, ~chosen], ddof=1)), float(np.std(offsets[:, chosen], ddof=1))
 
 
 def write_parameters(path, parameters, corner):
@@ -358,12 +434,23 @@ def signoff_environment():
     return folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ.get("SIGNOFF_CORNER", "unknown")
 
 
-def characterise(folder, header, netlist, corner, control=()):
-    """The slices and bias decks, and the model's parameters from them in model_params.txt.
-    `control` lines go into the slices deck."""
-    simulate(DECKS / "slices.sp", folder, header, netlist, control=control)
-    simulate(DECKS / "bias.sp", folder, header, netlist)
-    parameters, fit = measure_slices(folder)
+def simulate_blocks(folder, header, netlist, control=(), beside=None):
+    """The slices and bias decks, each run once, side by side with `beside` (a function of no
+    arguments that runs a further deck) if given; `control` lines go into the slices deck.
+    Returns the slices deck's run."""
+    tasks = [lambda: simulate(DECKS / "slices.sp", folder, header, netlist, control=control),
+             lambda: simulate(DECKS / "bias.sp", folder, header, netlist)]
+    if beside is not None:
+        tasks.append(beside)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        for done in [pool.submit(task) for task in tasks]:
+            done.result()
+    return read_slices(folder)
+
+
+def characterise(folder, run, corner, hysteresis):
+    """The model's parameters from the slices and bias decks' runs, also in model_params.txt."""
+    parameters, fit = measure_slices(run, hysteresis)
     parameters["bias_settle"], parameters["bias_release"] = measure_bias(folder)
     write_parameters(folder / "model_params.txt", parameters, corner)
     return parameters, fit
@@ -387,6 +474,7 @@ def parameter_figures(parameters, fit):
         "regen_events": fit["regen_events"],
         "resolve_mv": 1e3 * parameters["resolve_v"],
         "clk_to_q_ps": 1e12 * parameters["clk_to_q"],
+        "hysteresis_mv": 1e3 * parameters["hysteresis"],
         "bias_settle_ns": 1e9 * parameters["bias_settle"],
         "bias_release_ns": 1e9 * parameters["bias_release"],
         "source_tau_ps": 1e12 * fit["source_tau"],
@@ -401,15 +489,18 @@ def main():
     if has_mismatch(header):
         raise SystemExit("the model bench draws its own offsets and must run without mismatch samples")
 
-    parameters, fit = characterise(folder, header, netlist, corner)
-    static = [parameters[f"threshold_{k}"] for k in range(1, model_fit.SLICES + 1)]
-    offsets = measure_offsets(folder, header, netlist, static)
-    sigma = offset_sigma(offsets)
+    run = simulate_blocks(folder, header, netlist)
+    static, _, _ = static_thresholds(run)
+    offsets, hysteresis_v = measure_offsets(folder, header, netlist, static)
+    inner, outer = slice_sigmas(offsets)
+    parameters, fit = characterise(folder, run, corner, hysteresis_v)
 
     program = build(folder)
     sine = dict(SINE, source_tau=fit["source_tau"])
     _, codes = record(program, folder, "sine", dict(sine, record="sine"))
     enob = adc.enob(codes, SINE["cycles"])
+    _, codes = record(program, folder, "sine_low", dict(LOW, source_tau=fit["source_tau"], record="sine"))
+    enob_low = adc.enob(codes, LOW["cycles"])
     _, codes = record(program, folder, "sine4096", dict(LONG, source_tau=fit["source_tau"], record="sine"))
     enob_long = adc.enob(codes, LONG["cycles"])
     levels, codes = record(program, folder, "ramp", dict(RAMP, source_tau=fit["source_tau"], record="ramp"))
@@ -419,18 +510,20 @@ def main():
     (folder / "offsets").mkdir(exist_ok=True)
     for seed in range(1, DRAWS + 1):
         _, codes = record(program, folder, f"offsets/seed{seed}", dict(sine, record="sine"),
-                          [f"+offset_sigma={sigma:.9g}", f"+seed={seed}"])
+                          [f"+offset_sigma={inner:.9g}", f"+offset_sigma_outer={outer:.9g}", f"+seed={seed}"])
         drawn.append(adc.enob(codes, SINE["cycles"]))
 
     figures = {
         "enob": enob,
+        "enob_low": enob_low,
         "enob_4096": enob_long,
         "dnl_lsb": dnl,
         "inl_lsb": inl,
         "ramp_missing_codes": missing,
         "ramp_late_decisions": late,
         "ramp_wrong_decisions": wrong,
-        "offset_sigma_mv": 1e3 * sigma,
+        "offset_sigma_mv": 1e3 * inner,
+        "offset_sigma_outer_mv": 1e3 * outer,
         "offset_samples": int(offsets.size),
         "enob_offsets_mean": float(np.mean(drawn)),
         "enob_offsets_min": float(np.min(drawn)),

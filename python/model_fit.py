@@ -1,4 +1,22 @@
-"""Parameters of the real-number model, measured on the waveforms of the model's decks."""
+"""Parameters of the real-number model, measured on the waveforms of the model's decks.
+
+No parameter is taken from a record that the model is compared on (the sine deck's 242 MHz
+sine at 0.49 V and the sine_low deck's 102 MHz sine at 0.354 V). Each comes from one stimulus
+of the block decks in benches/model:
+
+| Parameter | Stimulus |
+|---|---|
+| threshold_1 to threshold_15 | slow triangle over the full range, clock high (slices.sp) |
+| preamp_gain, preamp_limit, track_gain, swing | the same triangle, static curves |
+| preamp_tau | 24 clocked samples of a full-scale (0.5 V) sine at 211 MHz (slices.sp), preamplifier outputs |
+| track_tau | L1 in its track phases under the same sine |
+| aperture | every slice's decisions on that sine and on four ramps at 0.75 V/ns |
+| regen_tau, resolve_v | L1 from steady levels 1, 5 and 9 mV about slice 8's threshold |
+| clk_to_q | the output bits over the clocked samples |
+| source_tau (record bench) | the pins against the 50 Ohm sources under the 211 MHz sine |
+| bias_settle, bias_release | a power-down release (bias.sp) |
+| hysteresis, offset sigmas (model.py) | staircases up and down about each threshold under mismatch (offsets.sp) |
+"""
 
 import pathlib
 
@@ -294,17 +312,20 @@ def clocked_decisions(time, level, found, gains, poles, falls, rises, apertures)
 
     The model's equations on an even time grid: the preamplifiers always follow the input, L1
     tracks from `aperture` after a rise of the clock to `aperture` after its fall, decides on
-    its sign there and starts its next track from its full swing. The run starts tracking.
-    Results are (edges, candidates, slices).
+    its sign there, pushed toward the previous decision by half of poles["hysteresis"] (V of
+    input, none before the first), and starts its next track from its full swing. The run
+    starts tracking with every previous decision low. Results are (edges, candidates, slices).
     """
     step = even_step(time)
     apertures = np.asarray(apertures, dtype=float)
     decay_p = np.exp(-step / poles["preamp_tau"])
     decay_l = np.exp(-step / poles["track_tau"])
     track_gain, swing = gains["track_gain"], gains["swing"]
+    push = 0.5 * poles.get("hysteresis", 0.0) * gains["preamp_gain"] * track_gain
     drive = soft_limit(gains["preamp_gain"] * (level[:, None] - found[None, :]), gains["preamp_limit"])
     p = drive[0].copy()
     y = np.tile(np.clip(track_gain * p, -swing, swing), (apertures.size, 1))
+    last = np.zeros((apertures.size, found.size), dtype=bool)
     tracking = np.ones(apertures.size, dtype=bool)
     decided = np.zeros((len(falls), apertures.size, found.size), dtype=bool)
     taken = np.zeros((len(falls), apertures.size), dtype=bool)
@@ -321,7 +342,8 @@ def clocked_decisions(time, level, found, gains, poles, falls, rises, apertures)
             if kind == "rise":
                 tracking[a] = True
             elif tracking[a]:
-                decided[e, a] = y[a] > 0
+                decided[e, a] = y[a] + np.where(last[a], push, -push) > 0
+                last[a] = decided[e, a]
                 taken[e, a] = True
                 y[a] = np.where(decided[e, a], swing, -swing)
                 tracking[a] = False
@@ -422,15 +444,21 @@ def release_time(time, signal, supply, start):
 
 def regeneration_events(time, outputs, edges, low, high, span=0.9e-9, least=1):
     """L1's regeneration time constant, the median over every output and edge at which L1
-    starts regenerating between low/30 and low/2, where the exponential has room to show.
-    Fewer than `least` such starts fail."""
+    starts regenerating below low/2, where the exponential has room to show. A start below
+    low/30 that does not reach `high` within the span is left out; any other start that does
+    not fails. Fewer than `least` measured starts fail."""
     taus = []
     for edge in edges:
         mask = window(time, edge - 0.1e-9, edge + span)
         for k in range(outputs.shape[1]):
             start = np.min(np.abs(outputs[mask, k]))
-            if low / 30 <= start <= low / 2:
+            if start > low / 2:
+                continue
+            try:
                 taus.append(regeneration(time, outputs[:, k], edge, edge + span, low, high))
+            except ValueError:
+                if start >= low / 30:
+                    raise
     if len(taus) < least:
         raise ValueError(f"L1 started regenerating from a small level {len(taus)} times, fewer than {least}")
     return float(np.median(taus)), len(taus)
@@ -451,6 +479,18 @@ def staircase_thresholds(time, decisions, instants, steps):
         first = int(np.argmax(high))
         found.append(steps[first] - 0.5 * (steps[first] - steps[first - 1]))
     return np.array(found)
+
+
+def updown_thresholds(time, decisions, instants, steps):
+    """Each output's thresholds on a staircase that climbs `steps` and comes down them again,
+    one read instant a level: from below, half a step below the first high level; from above,
+    half a step above the first low level on the way down."""
+    steps = np.asarray(steps, dtype=float)
+    if len(instants) != 2 * steps.size:
+        raise ValueError("the staircase needs one read instant a level on the way up and on the way down")
+    rising = staircase_thresholds(time, decisions, instants[:steps.size], steps)
+    falling = -staircase_thresholds(time, -np.asarray(decisions), instants[steps.size:], -steps[::-1])
+    return rising, falling
 
 
 def bias_steady(time, vbn, first, band=0.005):

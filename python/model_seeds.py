@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from python import adc, model, model_fit, post
+from python import adc, model, post
 
 SINE_DECK = model.DECKS / "sine.sp"
 
@@ -43,21 +43,26 @@ def main():
         raise SystemExit("the seeds bench compares the model with one mismatch sample and must run with samples")
     probe = model.probe_device(netlist)
 
-    model.simulate(SINE_DECK, folder, header, netlist, control=probe_lines(probe, "sine_probe.txt"))
+    run = model.simulate_blocks(folder, header, netlist, control=probe_lines(probe, "slices_probe.txt"),
+                                beside=lambda: model.simulate(SINE_DECK, folder, header, netlist,
+                                                              control=probe_lines(probe, "sine_probe.txt")))
     measured = transistor_codes(folder)
-    parameters, fit = model.characterise(folder, header, netlist, corner,
-                                         control=probe_lines(probe, "slices_probe.txt"))
 
     # The thresholds as the clock runs, about those of the slices deck's triangle: the clocked
     # decision adds the offsets of L1's cross-coupled pair and of L2, which the triangle's
-    # tracking L1 does not see.
-    static = np.array([parameters[f"threshold_{k}"] for k in range(1, model_fit.SLICES + 1)])
-    clocked = model.clocked_thresholds(folder, header, netlist, static, model.FINE, "sample",
-                                       control=probe_lines(model.probe_device(netlist, prefix=""), "offsets_probe.txt"))
+    # tracking L1 does not see. The model takes the middle of each slice's thresholds from
+    # below and above, and the mean step between them as its hysteresis.
+    static, _, _ = model.static_thresholds(run)
+    rising, falling = model.clocked_thresholds(folder, header, netlist, static, model.FINE, "sample",
+                                               control=probe_lines(model.probe_device(netlist, prefix=""),
+                                                                   "offsets_probe.txt"))
+    clocked = 0.5 * (rising + falling)
+    parameters, fit = model.characterise(folder, run, corner, model.mean_hysteresis(rising - falling))
     parameters.update({f"threshold_{k + 1}": float(value) for k, value in enumerate(clocked)})
     model.write_parameters(folder / "model_params.txt", parameters, corner)
 
-    probes = {name: model.read_probe(folder / f"{name}_probe.txt") for name in ("sine", "slices", "offsets")}
+    probes = {name: model.read_probe(folder / f"{name}_probe.txt") for name in ("sine", "slices")}
+    probes["offsets"] = model.read_probe(folder / "offsets_sample" / "offsets_probe.txt")
     if not (same_device(probes["sine"], probes["slices"]) and same_device(probes["sine"], probes["offsets"])):
         raise SystemExit(f"the sine, slices and offsets decks drew different devices: the probed device's "
                          f"delvto is {', '.join(f'{value:.9g} in the {name} deck' for name, value in probes.items())}")

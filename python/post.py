@@ -7,11 +7,13 @@ by their position after time, whatever their names:
 | Bench | Columns after time |
 |---|---|
 | ramp, sine | CLKP-CLKN at the pins, VINP-VINN, DP3-DN3, DP2-DN2, DP1-DN1, DP0-DN0 |
-| wake | the same six, then READY, the slices' clock CKSP-CKSN of the core and BIAS_OK |
+| wake | the same six, then READY, the slices' clock CKSP-CKSN of the core, BIAS_OK, PD and VDD |
 
-The wake post needs the stimulus keys vdd, release, full_scale, wake_count and seq_period.
-READY is timed from release to its crossing of vdd/2, so a bench that ramps the supply
-writes the supply it ramps to as vdd.
+The wake post needs the stimulus keys vdd, release, full_scale, wake_count, seq_period,
+record and power_down (1 where the run holds PD high for a while, 0 where the converter is
+enabled from the start). READY is timed from release to its crossing of vdd/2, so a bench that ramps the
+supply writes the supply it ramps to as vdd. The input repeats every `record` samples, and
+each code after READY is judged against the code of the same phase in the run's last record.
 
 The outputs of the sample taken on one falling pin-clock edge change after the next falling
 edge, when rank B opens, and hold until they change after the edge after that. Each bit's
@@ -36,12 +38,17 @@ import numpy as np
 from python import adc
 
 COLUMNS = ("clock", "input", "bit3", "bit2", "bit1", "bit0")
-WAKE_COLUMNS = COLUMNS + ("ready", "slice_clock", "bias_ok")
+WAKE_COLUMNS = COLUMNS + ("ready", "slice_clock", "bias_ok", "pd", "supply")
 BIT_COLUMNS = COLUMNS[2:]
 LATENCY = 2  # falling edges from a sample to the end of its output period
 DECIDED = 0.05  # V of a bit, or of CKS, that counts as decided
 EARLIEST_OUTPUT = 150e-12  # s after the pin clock falls; CKE alone follows the pins by about 280 ps at tt
-EXACT_MARGIN = 0.25  # LSB from every ideal threshold, beyond which a code must be exact
+TIMING_SHARE = 0.5  # of a bit's settled level, beyond which a register may take it
+EXACT_MARGIN = 0.125  # LSB from every ideal threshold, beyond which a code must be exact
+PD_ENTRY = 5e-9  # s from PD's rise that BIAS_OK is given to fall, half a SEQCLK period
+POWERED = 0.1  # V of supply under which no level is judged
+BIAS_OK_RISE = (0.3, 0.5)  # of the final supply: a BIAS_OK rise passes the first, then the second
+BIAS_OK_EDGES = 5  # SEQCLK edge after a BIAS_OK rise on which READY may rise first: wake_seq's QUALIFY_EDGES + 1
 TRACK_DELAYS = np.arange(0.0, 601e-12, 2e-12)  # s before the CKS fall, searched for the slices' instant
 
 
@@ -111,7 +118,8 @@ def bit_delays(time, wave, edges):
 
 def read_bits(time, wave, edges, first, count):
     """Bit voltages of samples first..first+count-1, MSB first, each read in the middle of
-    its own valid window, and for each sample whether all four bits were decided."""
+    its own valid window, for each sample whether all four bits were decided, and the
+    instants at which they were read (NaN where undecided)."""
     edges = np.asarray(edges, dtype=float)
     if first < 0 or count < 1:
         raise ValueError("no samples to read")
@@ -122,6 +130,7 @@ def read_bits(time, wave, edges, first, count):
     closes = edges[first + LATENCY:first + count + LATENCY]
     values = np.zeros((count, adc.BITS))
     decided = np.ones((count, adc.BITS), dtype=bool)
+    instants = np.full((count, adc.BITS), np.nan)
     for bit, name in enumerate(BIT_COLUMNS):
         spans = adc.decided_spans(time, wave[name], DECIDED)
         starts = np.clip(opens + delays[bit], time[0], time[-1])
@@ -133,17 +142,71 @@ def read_bits(time, wave, edges, first, count):
                 decided[sample, bit] = False
                 continue
             best = int(np.argmax(high - low))
-            values[sample, bit] = np.interp(0.5 * (low[best] + high[best]), time, wave[name])
-    return values, decided.all(axis=1)
+            instants[sample, bit] = 0.5 * (low[best] + high[best])
+            values[sample, bit] = np.interp(instants[sample, bit], time, wave[name])
+    return values, decided.all(axis=1), instants
 
 
 def sampled(time, wave, first, count):
     """Input and code of samples first..first+count-1, one a falling clock edge."""
     edges = adc.crossings(time, wave["clock"], rising=False)
-    bits, decided = read_bits(time, wave, edges, first, count)
+    bits, decided, _ = read_bits(time, wave, edges, first, count)
     if not decided.all():
         raise ValueError(f"a bit is undecided in the output period of sample {first + int(np.argmin(decided))}")
     return adc.sample(time, wave["input"], edges[first:first + count]), adc.codes(bits, DECIDED)
+
+
+# OUTPUT TIMING
+# A user registers DP/DN on a clock of their own, so each bit counts as valid only beyond
+# half of its own settled level (TIMING_SHARE of the median level at its readings), well
+# clear of the 50 mV at which a code is read.
+
+def output_timing(time, wave, edges, first, count):
+    """Delays of the outputs after the falling pin-clock edge that opens their output period.
+
+    For each sample and bit the valid span is the interval around the bit's reading instant
+    in which it stays beyond TIMING_SHARE of its level on one side. Its start after the
+    opening edge is the clock-to-output delay of that sample, and its end after the next edge
+    is the output's hold. Returns each bit's latest delay and least hold, and the valid
+    window common to all four bits, one period less the spread between the latest delay and
+    the least hold, all in s.
+    """
+    edges = np.asarray(edges, dtype=float)
+    _, decided, instants = read_bits(time, wave, edges, first, count)
+    if not decided.all():
+        raise ValueError(f"a bit is undecided in the output period of sample {first + int(np.argmin(decided))}")
+    opens = edges[first + LATENCY - 1:first + count + LATENCY - 1]
+    closes = edges[first + LATENCY:first + count + LATENCY]
+    period = float(np.median(closes - opens))
+    delay, hold = np.zeros(adc.BITS), np.zeros(adc.BITS)
+    for bit, name in enumerate(BIT_COLUMNS):
+        readings = np.interp(instants[:, bit], time, wave[name])
+        level = TIMING_SHARE * float(np.median(np.abs(readings)))
+        spans = adc.decided_spans(time, wave[name], level)
+        index = np.searchsorted(spans[:, 0], instants[:, bit], side="right") - 1
+        inside = (index >= 0) & (spans[np.clip(index, 0, None), 1] >= instants[:, bit])
+        if not inside.all():
+            sample = first + int(np.argmin(inside))
+            raise ValueError(f"bit {adc.BITS - 1 - bit} of sample {sample} never reaches half its level")
+        delay[bit] = np.max(spans[index, 0] - opens)
+        hold[bit] = np.min(spans[index, 1] - closes)
+    return delay, hold, period - (delay.max() - hold.min())
+
+
+def timing_figures(time, wave, first, count):
+    """The ramp post's output timing figures, in ps and in percent of the period."""
+    edges = adc.crossings(time, wave["clock"], rising=False)
+    delay, hold, window = output_timing(time, wave, edges, first, count)
+    period = float(np.median(np.diff(edges)))
+    figures = {f"bit{adc.BITS - 1 - bit}_delay_ps": 1e12 * delay[bit] for bit in range(adc.BITS)}
+    figures.update({f"bit{adc.BITS - 1 - bit}_hold_ps": 1e12 * hold[bit] for bit in range(adc.BITS)})
+    figures.update({
+        "clock_to_output_max_ps": 1e12 * delay.max(),
+        "clock_to_output_min_ps": 1e12 * hold.min(),
+        "valid_window_ps": 1e12 * window,
+        "valid_window_pct": 100 * window / period,
+    })
+    return figures
 
 
 # CODES AGAINST THE IDEAL CONVERTER
@@ -161,27 +224,32 @@ def sparkles(levels, found, full_scale):
     return int(np.count_nonzero(np.abs(found - ideal_codes(levels, full_scale)) > 1))
 
 
-def exact_code_errors(levels, found, full_scale, margin=EXACT_MARGIN):
+def exact_code_errors(levels, found, full_scale, margin=EXACT_MARGIN, expected=None):
     """Samples whose input lies more than `margin` LSB from every ideal threshold and whose
-    code is not exactly the ideal code."""
+    code is not exactly the expected code (the ideal converter's unless given)."""
     levels, found = np.asarray(levels, dtype=float), np.asarray(found)
     if levels.shape != found.shape or levels.size == 0 or not np.all(np.isfinite(levels)):
         raise ValueError("levels and codes must be equal, non-empty and finite")
+    expected = ideal_codes(levels, full_scale) if expected is None else np.asarray(expected)
+    if expected.shape != found.shape:
+        raise ValueError("expected codes and codes must be equal")
     distance = np.min(np.abs(levels[:, None] - adc.ideal_transitions(full_scale)[None, :]), axis=1)
     clear = distance > margin * full_scale / adc.LEVELS
-    return int(np.count_nonzero(clear & (found != ideal_codes(levels, full_scale))))
+    return int(np.count_nonzero(clear & (found != expected)))
 
 
 def least_wake_count(taken, errors, ready_time, wake_count, seq_period, bias_ok_time, limit=1.0,
-                     least_samples=8):
+                     least_samples=8, bias_ok_edges=None):
     """Least WAKE_COUNT after which every sample is within `limit` LSB.
 
-    READY rises WAKE_COUNT SEQCLK periods after PD falls, but never before the second SEQCLK
-    edge after BIAS_OK rises. With the count run it would have risen on the edges of the run,
-    at ready_time + (k - wake_count) * seq_period for count k or on that second edge,
-    whichever is later. The samples taken from then on must all be within the limit. 16,
-    beyond the pins' range, means that no count does.
+    READY rises WAKE_COUNT SEQCLK periods after PD falls, but never before the
+    `bias_ok_edges`-th SEQCLK edge after BIAS_OK rises (its synchroniser and qualifying
+    count). With the count run it would have risen on the edges of the run, at
+    ready_time + (k - wake_count) * seq_period for count k or on that edge, whichever is
+    later. The samples taken from then on must all be within the limit. 16, beyond the pins'
+    range, means that no count does.
     """
+    bias_ok_edges = BIAS_OK_EDGES if bias_ok_edges is None else bias_ok_edges
     taken, errors = np.asarray(taken, dtype=float), np.asarray(errors, dtype=float)
     if taken.size != errors.size or taken.size == 0:
         raise ValueError("sample instants and errors differ in number or are empty")
@@ -189,7 +257,7 @@ def least_wake_count(taken, errors, ready_time, wake_count, seq_period, bias_ok_
         raise ValueError("the count must lie in 0 to 15 and the period be positive")
     if not bias_ok_time <= ready_time:
         raise ValueError("READY rose before BIAS_OK")
-    earliest = ready_time + (np.floor((bias_ok_time - ready_time) / seq_period) + 2) * seq_period
+    earliest = ready_time + (np.floor((bias_ok_time - ready_time) / seq_period) + bias_ok_edges) * seq_period
     for count in range(16):
         after = taken >= max(ready_time + (count - wake_count) * seq_period, earliest)
         if after.sum() < least_samples:
@@ -200,6 +268,61 @@ def least_wake_count(taken, errors, ready_time, wake_count, seq_period, bias_ok_
 
 
 # WAKE RUNS
+
+def rises(time, signal, low, high):
+    """Instants at which signal reaches `high` after having been at or below `low`; a start
+    above `low` counts as having been high. Crossings are interpolated."""
+    time, signal = adc.waveform(time, signal)
+    if not low < high:
+        raise ValueError("the low level must lie under the high one")
+    found = []
+    armed = signal[0] <= low
+    for index in np.nonzero((signal <= low) | (signal >= high))[0]:
+        if signal[index] <= low:
+            armed = True
+        elif armed:
+            armed = False
+            if index == 0:
+                continue
+            share = (high - signal[index - 1]) / (signal[index] - signal[index - 1])
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return np.array(found)
+
+
+def power_down_peak(time, pd, supply, bias_ok, entry=PD_ENTRY):
+    """Largest BIAS_OK over every interval in which PD stands above half the supply of the
+    same instant, from `entry` after PD's rise on; a run with no such interval raises."""
+    time, pd = adc.waveform(time, pd)
+    supply, bias_ok = np.asarray(supply, dtype=float), np.asarray(bias_ok, dtype=float)
+    if supply.shape != time.shape or bias_ok.shape != time.shape:
+        raise ValueError("PD, the supply and BIAS_OK must be equal vectors")
+    down = (pd > supply / 2) & (supply > POWERED)
+    for start in adc.crossings(time, pd - supply / 2, rising=True):
+        down &= ~((time >= start) & (time < start + entry))
+    if not down.any():
+        raise ValueError("PD is never high")
+    return float(np.max(bias_ok[down]))
+
+
+def record_errors(codes, record):
+    """Code error in LSB of every sample before the run's last `record` samples against the
+    sample of the same input phase in that last record, and the codes it is judged against.
+
+    The input repeats every `record` samples, so a converter that has settled gives the
+    same code there. Undecided samples (code -1) have an infinite error, and an undecided
+    sample in the last record raises.
+    """
+    codes = np.asarray(codes)
+    if record < 2 or codes.size <= record:
+        raise ValueError(f"{codes.size} samples leave none before a last record of {record}")
+    last = codes.size - record
+    reference = codes[last:]
+    if np.any(reference < 0):
+        raise ValueError("a bit is undecided in the last record")
+    expected = reference[(np.arange(last) - last) % record]
+    errors = np.where(codes[:last] < 0, np.inf, np.abs(codes[:last] - expected)).astype(float)
+    return errors, expected
+
 
 def slice_instants(time, slice_clock, edges):
     """Instant at which the slices sample on each falling pin-clock edge: the first fall of
@@ -238,19 +361,23 @@ def track_delay(time, signal, instants, codes, full_scale, delays=TRACK_DELAYS):
     return float(delays[longest].mean()), float(errors.min())
 
 
-def wake_samples(time, wave, full_scale, ready_time):
+def wake_samples(time, wave, full_scale, ready_time, fitted=None):
     """Every sample of a wake run whose output period lies in the record.
 
     Returns the falling pin-clock edges, the slices' input-referred sampling instants, the
     input there, the codes (-1 where a bit is undecided), the code errors in LSB against that
     input (infinite where a bit is undecided or CKS did not fall) and the track delay with the
-    summed error it leaves, found from the samples after ready_time.
+    summed error it leaves. The delay is found from the last `fitted` samples, where the
+    converter has settled, or from every sample after ready_time.
     """
     edges = adc.crossings(time, wave["clock"], rising=False)
     count = edges.size - LATENCY
-    bits, decided = read_bits(time, wave, edges, 0, count)
+    bits, decided, _ = read_bits(time, wave, edges, 0, count)
     falls = slice_instants(time, wave["slice_clock"], edges)[:count]
-    after = (edges[:count] >= ready_time) & decided & np.isfinite(falls)
+    chosen = edges[:count] >= ready_time
+    if fitted is not None:
+        chosen &= np.arange(count) >= count - fitted
+    after = chosen & decided & np.isfinite(falls)
     if np.count_nonzero(after) < 8:
         raise ValueError(f"only {np.count_nonzero(after)} decided samples follow READY")
     weights = 2 ** np.arange(adc.BITS - 1, -1, -1)
@@ -283,6 +410,7 @@ def ramp(folder):
         "inl_lsb": adc.worst(inl),
         "dnl_lsb": adc.worst(dnl),
         "sparkles": sparkles(levels, found, stimulus["full_scale"]),
+        **timing_figures(time, wave, int(stimulus["first"]), int(stimulus["count"])),
     }
 
 
@@ -296,32 +424,50 @@ def sine(folder):
 def wake(folder):
     stimulus = read_stimulus(folder / "stimulus.txt")
     full_scale, vdd, release = stimulus["full_scale"], stimulus["vdd"], stimulus["release"]
-    wake_count, seq_period = int(stimulus["wake_count"]), stimulus["seq_period"]
+    wake_count, seq_period, record = int(stimulus["wake_count"]), stimulus["seq_period"], int(stimulus["record"])
     time, wave = read_wave(folder / "wave.txt", WAKE_COLUMNS)
     ready = adc.crossings(time, wave["ready"] - vdd / 2, rising=True)
     if ready.size != 1:
         raise ValueError(f"READY rose {ready.size} times, expected once")
-    bias_ok = adc.crossings(time, wave["bias_ok"] - vdd / 2, rising=True)
-    bias_ok = bias_ok[bias_ok <= ready[0]]
-    if bias_ok.size == 0:
+    ready = ready[0]
+
+    # BIAS_OK
+    bias_ok = rises(time, wave["bias_ok"], BIAS_OK_RISE[0] * vdd, BIAS_OK_RISE[1] * vdd)
+    if bias_ok.size == 0 or bias_ok[0] > ready:
         raise ValueError("READY rose before BIAS_OK")
-    edges, taken, levels, codes, errors, delay, misses = wake_samples(time, wave, full_scale, ready[0])
-    after = edges >= ready[0]
+    share = wave["bias_ok"] / np.maximum(wave["supply"], POWERED)
+    after_ready = time >= ready
+
+    # CODES AGAINST THE LAST RECORD
+    edges, taken, levels, codes, errors, delay, misses = wake_samples(time, wave, full_scale, ready, record)
+    repeat, expected = record_errors(codes, record)
+    judged = repeat.size
+    errors = np.where(np.isfinite(errors[:judged]), repeat, np.inf)
+    after = edges[:judged] >= ready
     count = int(after.sum())
     if count < 8:
-        raise ValueError(f"only {count} samples follow READY")
-    if np.any(codes[after] < 0):
+        raise ValueError(f"only {count} samples follow READY before the last record")
+    if np.any(codes[:judged][after] < 0):
         raise ValueError("a bit is undecided after READY")
-    if np.any(np.isnan(taken[after])):
+    if np.any(np.isnan(taken[:judged][after])):
         raise ValueError("the slices' clock did not fall on every sample after READY")
-    return {
-        "ready_ns": (ready[0] - release) * 1e9,
-        "ready_after_bias_ok_ns": (ready[0] - bias_ok[-1]) * 1e9,
+    figures = {
+        "ready_ns": (ready - release) * 1e9,
+        "bias_ok_rises": bias_ok.size,
+        "ready_after_bias_ok_ns": (ready - bias_ok[0]) * 1e9,
+        "bias_ok_at_ready_pct": 100 * float(np.interp(ready, time, share)),
+        "bias_ok_least_after_ready_pct": 100 * float(np.min(share[after_ready])),
+    }
+    # A run that declares a power-down interval must have one.
+    if stimulus["power_down"]:
+        figures["bias_ok_power_down_v"] = power_down_peak(time, wave["pd"], wave["supply"], wave["bias_ok"])
+    return figures | {
         "code_error_lsb": float(np.max(errors[after])),
-        "exact_code_errors": exact_code_errors(levels[after], codes[after], full_scale),
+        "exact_code_errors": exact_code_errors(levels[:judged][after], codes[:judged][after], full_scale,
+                                               expected=expected[after]),
         "samples_after_ready": count,
-        "least_wake_count": least_wake_count(edges, errors, ready[0], wake_count, seq_period, bias_ok[-1]),
-        "cks_delay_ps": float(np.mean(taken[after] + delay - edges[after])) * 1e12,
+        "least_wake_count": least_wake_count(edges[:judged], errors, ready, wake_count, seq_period, bias_ok[0]),
+        "cks_delay_ps": float(np.mean(taken[:judged][after] + delay - edges[:judged][after])) * 1e12,
         "track_delay_ps": delay * 1e12,
         "track_fit_error_lsb": misses,
     }

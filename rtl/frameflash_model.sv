@@ -31,28 +31,30 @@ module frameflash_model (
   real clk_to_q;              // clk falling to the output code
   real bias_settle;           // PD falling to valid codes
   real bias_release;          // PD falling to BIAS_OK rising
+  real hysteresis;            // input-referred threshold step between L2's two states
 
   task automatic set_defaults();
     threshold = '{-0.43586, -0.37368, -0.31141, -0.24908, -0.18676, -0.12446, -0.06220, 0.00000,
                   0.06221, 0.12446, 0.18675, 0.24906, 0.31137, 0.37363, 0.43587};
     preamp_gain  = 2.593;
     preamp_limit = 0.6001;
-    preamp_tau   = 226.7e-12;
+    preamp_tau   = 230.3e-12;
     track_gain   = 1.326;
     swing        = 0.2987;
-    track_tau    = 156.7e-12;
-    aperture     = 385.0e-12;
-    regen_tau    = 92.5e-12;
+    track_tau    = 157.0e-12;
+    aperture     = 386.0e-12;
+    regen_tau    = 93.7e-12;
     resolve_v    = 0.1493;
-    clk_to_q     = 429.5e-12;
+    clk_to_q     = 430.2e-12;
     bias_settle  = 51.19e-9;
     bias_release = 56.29e-9;
+    hysteresis   = 1.53e-3;
   endtask
 
   // PARAMETER FILE
   // Every name must be known, appear once and carry one number, so a slip stops the run.
   // Lines that start with # are comments.
-  localparam int NAMES = SLICES + 12;
+  localparam int NAMES = SLICES + 13;
 
   function automatic bit is_number(string word);
     bit digit = 0;
@@ -79,6 +81,7 @@ module frameflash_model (
       9: return "clk_to_q";
       10: return "bias_settle";
       11: return "bias_release";
+      12: return "hysteresis";
       default: return $sformatf("threshold_%0d", slot + 1);
     endcase
   endfunction
@@ -103,6 +106,7 @@ module frameflash_model (
     else if (name == "clk_to_q") begin clk_to_q = value; slot = SLICES + 9; end
     else if (name == "bias_settle") begin bias_settle = value; slot = SLICES + 10; end
     else if (name == "bias_release") begin bias_release = value; slot = SLICES + 11; end
+    else if (name == "hysteresis") begin hysteresis = value; slot = SLICES + 12; end
     else $fatal(1, "frameflash_model: %s: unknown parameter '%s'", path, name);
     if (seen[slot]) $fatal(1, "frameflash_model: %s: '%s' appears twice", path, name);
     seen[slot] = 1;
@@ -141,16 +145,17 @@ module frameflash_model (
     for (int i = 0; i < NAMES; i++)
       if (!seen[i]) $fatal(1, "frameflash_model: %s lacks %s", path, name_of(i));
     if (!(preamp_tau > 0 && track_tau > 0 && regen_tau > 0 && resolve_v > 0 && swing > 0 && preamp_limit > 0
-          && aperture >= 0 && clk_to_q > 0 && bias_settle >= 0 && bias_release >= 0))
+          && aperture >= 0 && clk_to_q > 0 && bias_settle >= 0 && bias_release >= 0 && hysteresis >= 0))
       $fatal(1, "frameflash_model: a time constant, level or delay in %s is out of range", path);
   endtask
 
   // SLICE OFFSETS
   // +offset_sigma=VOLTS draws each slice's input-referred offset from a normal distribution
-  // with the seed of +seed=N. The generator is written out (splitmix64 and Box-Muller) so that
+  // with the seed of +seed=N; +offset_sigma_outer=VOLTS gives slices 1 and 15 their own sigma
+  // (offset_sigma without it). The generator is written out (splitmix64 and Box-Muller) so that
   // Icarus and Verilator draw the same offsets.
   real offset [1:SLICES];
-  real offset_sigma;
+  real offset_sigma, offset_sigma_outer;
   longint unsigned state;
   int seed;
 
@@ -168,10 +173,13 @@ module frameflash_model (
     offset_sigma = 0.0;
     seed = 1;
     void'($value$plusargs("offset_sigma=%f", offset_sigma));
+    offset_sigma_outer = offset_sigma;
+    void'($value$plusargs("offset_sigma_outer=%f", offset_sigma_outer));
     void'($value$plusargs("seed=%d", seed));
     state = longint'(seed);
     for (int k = 1; k <= SLICES; k++)
-      offset[k] = offset_sigma * $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * 3.141592653589793 * uniform());
+      offset[k] = (k == 1 || k == SLICES ? offset_sigma_outer : offset_sigma)
+                  * $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * 3.141592653589793 * uniform());
   endtask
 
   // TRACK PATH
@@ -285,8 +293,8 @@ module frameflash_model (
   // SAMPLING AND REGENERATION
   // L1 follows its poles until `aperture` after each clk edge. On transistors the decisions
   // still follow the input after the slices' clock has crossed (about 90 ps at tt), so the
-  // model bench takes aperture from every slice's decisions on a clocked near-Nyquist sine
-  // and on ramps at its slew, not from the clock.
+  // model bench takes aperture from every slice's decisions on a clocked sine and on ramps,
+  // not from the clock.
   // On the fall L1 stops tracking and regenerates from its level y as |y| exp(t / regen_tau),
   // and the decision counts once it reaches resolve_v. L2 closes on the next rise and
   // regenerates a late decision further through the high phase, so a decision taken within
@@ -312,14 +320,18 @@ module frameflash_model (
     for (int k = 1; k <= SLICES; k++) decided_after[k] = 0.0;
   end
 
+  // L2 still holds the previous decision as L1 starts to regenerate, and its coupling pushes
+  // L1 toward that decision. The push is the measured hysteresis, taken through the static
+  // gains from the input to L1.
   task automatic take_sample();
-    real level;
+    real level, pushed;
     advance();
     tracking = 1'b0;
     sampled_at = $realtime;
     for (int k = 1; k <= SLICES; k++) begin
-      level = magnitude(latch[k]);
-      decision[k] = latch[k] > 0;
+      pushed = latch[k] + (thermometer[k] ? 0.5 : -0.5) * hysteresis * preamp_gain * track_gain;
+      level = magnitude(pushed);
+      decision[k] = pushed > 0;
       decided_after[k] = level >= resolve_v ? 0.0 : (level > 0 ? regen_tau * $ln(resolve_v / level) : NEVER);
       latch[k] = decision[k] ? swing : -swing;
     end

@@ -23,6 +23,10 @@ module tb_wake_seq;
   // READY at every corner. Smaller counts raise READY while it may still be settling.
   localparam int RECOMMENDED_COUNT = 13;
 
+  // SEQCLK edges on which the synchronised bias_ok must be high in a row before READY may
+  // rise. The bench holds its own copy so that a change to the sequencer's is caught.
+  localparam int QUALIFY_EDGES = 4;
+
   // Codes checked in each wake at the least, which a wake misses only if READY fell early or
   // the code reads stopped.
   localparam int LEAST_CODES = 40;
@@ -173,42 +177,53 @@ module tb_wake_seq;
   always @(negedge ready) ready_fell = $realtime;
 
   // BIAS_OK AS THE SEQUENCER SEES IT
-  // bias_ok through two flops on SEQCLK, with the edges at which this copy last rose and fell.
-  // The bench changes bias_ok only between edges, so the copy needs no reset.
+  // bias_ok through two flops on SEQCLK, cleared by reset as the sequencer's are, with the
+  // edges at which this copy last rose and fell, the number of edges it has been high in a
+  // row and the edge on which that run last reached QUALIFY_EDGES. The bench changes bias_ok
+  // only between edges.
   logic bias_meta = 1'b0, bias_sync = 1'b0;
-  real  bias_up_at = -1.0, bias_down_at = -1.0;
+  int   bias_run = 0;
+  real  bias_up_at = -1.0, bias_down_at = -1.0, qualified_at = -1.0;
 
-  always @(posedge seqclk) begin
-    if (bias_meta && !bias_sync) bias_up_at = $realtime;
-    if (!bias_meta && bias_sync) bias_down_at = $realtime;
-    bias_sync = bias_meta;
-    bias_meta = bias_ok;
+  always @(posedge seqclk or negedge rst_n) begin
+    if (rst_n !== 1'b1) begin
+      bias_meta = 1'b0;
+      bias_sync = 1'b0;
+      bias_run  = 0;
+    end else begin
+      if (bias_meta && !bias_sync) bias_up_at = $realtime;
+      if (!bias_meta && bias_sync) bias_down_at = $realtime;
+      bias_sync = bias_meta;
+      bias_meta = bias_ok;
+      bias_run  = bias_sync ? bias_run + 1 : 0;
+      if (bias_run == QUALIFY_EDGES) qualified_at = $realtime;
+    end
   end
 
   // SEQUENCER MONITOR
   // The outputs move only on a SEQCLK rising edge or at reset, so they are judged at each
   // falling edge, once every change of the cycle has landed. READY must be high exactly while
-  // PD is low, the count since PD fell has reached WAKE_COUNT and the synchronised bias_ok is
-  // high.
+  // PD is low, the count since PD fell has reached WAKE_COUNT and the synchronised bias_ok has
+  // been high on the last QUALIFY_EDGES edges or more.
   logic was_ready = 1'b0;
 
   always @(negedge seqclk) begin
     bit  reached;
     real due;
     reached = pd === 1'b0 && $realtime - pd_fell > wake_count * SEQ_PERIOD;
-    due     = bias_up_at > pd_fell + wake_count * SEQ_PERIOD ? bias_up_at
-                                                             : pd_fell + wake_count * SEQ_PERIOD;
+    due     = qualified_at > pd_fell + wake_count * SEQ_PERIOD ? qualified_at
+                                                               : pd_fell + wake_count * SEQ_PERIOD;
     check(!(ready === 1'b1 && pd !== 1'b0), "READY high while PD is not low");
-    check(ready === (rst_n === 1'b1 && reached && bias_sync),
-          $sformatf("READY %b with PD %b, synchronised BIAS_OK %b, %.1f ns since PD fell", ready,
-                    pd, bias_sync, $realtime - pd_fell));
+    check(ready === (rst_n === 1'b1 && reached && bias_run >= QUALIFY_EDGES),
+          $sformatf("READY %b, PD %b, synchronised BIAS_OK high %0d edges, %.1f ns since PD fell",
+                    ready, pd, bias_run, $realtime - pd_fell));
     // $isunknown is applied to each output alone: Icarus 13 finds a known concatenation unknown.
     check(rst_n !== 1'b1 || !$isunknown(pd) && !$isunknown(ready),
           $sformatf("PD %b or READY %b unknown out of reset", pd, ready));
     if (ready === 1'b1 && was_ready !== 1'b1) begin
       check(same_time(ready_rose, due),
-            $sformatf("READY rose %.3f ns after PD fell, WAKE_COUNT %0d, BIAS_OK in at %.3f ns",
-                      ready_rose - pd_fell, wake_count, bias_up_at - pd_fell));
+            $sformatf("READY rose %.3f ns after PD fell, WAKE_COUNT %0d, BIAS_OK qualified %.3f ns",
+                      ready_rose - pd_fell, wake_count, qualified_at - pd_fell));
       if (wake_count >= RECOMMENDED_COUNT)
         check(ready_rose - pd_fell >= bias_settle,
               $sformatf("READY rose %.3f ns after PD fell, before the bias settles (%.1f ns)",
@@ -296,15 +311,17 @@ module tb_wake_seq;
     cycles(4);
   endtask
 
-  // Called half a cycle after PD fell.
-  task automatic wait_ready(input int count);
-    if (count > 0) begin
-      cycles(count);
+  // Called half a cycle after PD fell. READY is due on the later of the count's end and the
+  // edge `qualify_end` cycles after PD fell on which bias_ok's run reaches QUALIFY_EDGES.
+  task automatic wait_ready(input int count, input int qualify_end);
+    int due = count > qualify_end ? count : qualify_end;
+    if (due > 0) begin
+      cycles(due);
       #(SEQ_PERIOD / 2);
     end
-    check(ready === 1'b1 && same_time(ready_rose, pd_fell + count * SEQ_PERIOD),
-          $sformatf("READY is %b, last rose %.3f ns after PD fell, WAKE_COUNT %0d", ready,
-                    ready_rose - pd_fell, count));
+    check(ready === 1'b1 && same_time(ready_rose, pd_fell + due * SEQ_PERIOD),
+          $sformatf("READY is %b, last rose %.3f ns after PD fell, WAKE_COUNT %0d, due %0d cycles",
+                    ready, ready_rose - pd_fell, count, due));
   endtask
 
   // Holds EN long enough past the bias settling for codes to be checked below the
@@ -327,7 +344,7 @@ module tb_wake_seq;
     check(same_time(pd_fell, seq_rise + 2 * SEQ_PERIOD),
           $sformatf("PD fell %.3f ns after the edge before EN rose, expected two cycles",
                     pd_fell - seq_rise));
-    wait_ready(count);
+    wait_ready(count, 0);
     check(ready_rose - (seq_rise + rise_phase) <= (count + 2) * SEQ_PERIOD,
           $sformatf("READY %.3f ns after EN rose", ready_rose - (seq_rise + rise_phase)));
     hold_after_ready(codes_before);
@@ -356,12 +373,14 @@ module tb_wake_seq;
     #(SEQ_PERIOD / 2);
     check(pd === 1'b0 && same_time(pd_fell - pd_rose, SEQ_PERIOD),
           $sformatf("PD high for %.3f ns after one cycle of EN low", pd_fell - pd_rose));
-    wait_ready(count);
+    wait_ready(count, 0);
     hold_after_ready(codes_before);
     power_down(6.1, 1'b1);
   endtask
 
-  // Reset asserted `after` cycles past PD falling with EN high, then released.
+  // Reset asserted `after` cycles past PD falling with EN high, then released. Reset clears
+  // bias_ok's synchroniser, so its run starts again on the edge after release and is complete
+  // QUALIFY_EDGES - 1 cycles after PD falls.
   task automatic reset_in_wake(input int count, input int after, input real release_phase);
     real seq_rise, asserted;
     int  codes_before;
@@ -384,7 +403,7 @@ module tb_wake_seq;
     check(same_time(pd_fell, seq_rise + 2 * SEQ_PERIOD),
           $sformatf("PD fell %.3f ns after the edge before reset release, expected two cycles",
                     pd_fell - seq_rise));
-    wait_ready(count);
+    wait_ready(count, QUALIFY_EDGES - 1);
     hold_after_ready(codes_before);
     power_down(1.7, 1'b1);
   endtask
@@ -403,9 +422,25 @@ module tb_wake_seq;
     cycles(3);
   endtask
 
-  // bias_ok rises so that its synchronised copy goes high `offset` cycles from the end of the
-  // count, before it when negative. At the least offset, -(2 + count), bias_ok rises two
-  // cycles before EN.
+  // bias_ok high from `rise_phase` after the next SEQCLK rising edge to `fall_phase` after
+  // the edge `edges` cycles later, so the synchroniser samples it high on exactly `edges`
+  // edges. With no edge, fall_phase must be the later phase. Returns the edge on which the
+  // synchronised copy goes high.
+  task automatic bias_pulse(input int edges, input real rise_phase, input real fall_phase,
+                            output real sync_up);
+    real seq_rise;
+    if (edges == 0 && fall_phase <= rise_phase)
+      $fatal(1, "a pulse on no edge must fall after it rises, not at %.3f ns after %.3f ns",
+             fall_phase, rise_phase);
+    set_bias(1'b1, rise_phase, seq_rise);
+    #(seq_rise + edges * SEQ_PERIOD + fall_phase - $realtime);
+    bias_ok = 1'b0;
+    sync_up = seq_rise + 2 * SEQ_PERIOD;
+  endtask
+
+  // bias_ok rises so that its run reaches QUALIFY_EDGES `offset` cycles from the end of the
+  // count, before it when negative. EN rises QUALIFY_EDGES + 2 cycles into the case, so at
+  // the least offset, -(3 + count), bias_ok rises that many cycles before EN.
   task automatic bias_arrives(input int count, input int offset, input real en_phase,
                               input real bias_phase);
     real start, pd_edge, due;
@@ -415,15 +450,15 @@ module tb_wake_seq;
     start = $realtime;
     fork
       begin
-        #(2 * SEQ_PERIOD + en_phase);
+        #((QUALIFY_EDGES + 2) * SEQ_PERIOD + en_phase);
         en = 1'b1;
       end
       begin
-        #((2 + count + offset) * SEQ_PERIOD + bias_phase);
+        #((3 + count + offset) * SEQ_PERIOD + bias_phase);
         bias_ok = 1'b1;
       end
     join
-    pd_edge = start + 4 * SEQ_PERIOD;
+    pd_edge = start + (QUALIFY_EDGES + 4) * SEQ_PERIOD;
     due = pd_edge + (count + (offset > 0 ? offset : 0)) * SEQ_PERIOD;
     #(due + SEQ_PERIOD / 2 - $realtime);
     check(same_time(pd_fell, pd_edge), "PD did not fall two cycles after EN rose");
@@ -435,20 +470,24 @@ module tb_wake_seq;
     bias_off(bias_phase);
   endtask
 
-  // bias_ok already high when EN rises, low from `drop` cycles after PD falls for `low`
-  // cycles (at least one), so its synchronised copy is low for exactly `low` cycles.
+  // bias_ok rises a cycle before EN, so its run is complete QUALIFY_EDGES - 2 cycles after PD
+  // falls. It is low from `drop` cycles after PD falls for `low` cycles (at least one), so
+  // its synchronised copy is low for exactly `low` cycles, and its run starts again when it
+  // returns.
   task automatic bias_drop(input int count, input int drop, input int low, input real drop_phase,
                            input real back_phase);
-    real seq_rise, pd_edge, counted, down, up, due;
+    real seq_rise, pd_edge, counted, first, down, up, again, due;
     int  codes_before = codes_checked;
     wake_count = count;
     set_bias(1'b1, back_phase, seq_rise);
     set_en(1'b1, drop_phase, seq_rise);
     pd_edge = seq_rise + 2 * SEQ_PERIOD;
     counted = pd_edge + count * SEQ_PERIOD;
+    first = pd_edge + (QUALIFY_EDGES - 2) * SEQ_PERIOD;
     down = pd_edge + (drop + 2) * SEQ_PERIOD;
     up = down + low * SEQ_PERIOD;
-    due = counted > up ? counted : up;
+    again = up + (QUALIFY_EDGES - 1) * SEQ_PERIOD;
+    due = counted > again ? counted : again;
     cycles(2 + drop);
     #(drop_phase);
     bias_ok = 1'b0;
@@ -460,7 +499,7 @@ module tb_wake_seq;
     check(ready === 1'b1 && same_time(ready_rose, due),
           $sformatf("READY is %b, last rose %.3f ns after PD fell, expected %.3f ns", ready,
                     ready_rose - pd_fell, due - pd_edge));
-    if (counted < down)
+    if (counted < down && first < down)
       check(same_time(ready_fell, down),
             $sformatf("READY fell %.3f ns after PD fell, synchronised BIAS_OK %.3f ns",
                       ready_fell - pd_fell, down - pd_edge));
@@ -468,6 +507,89 @@ module tb_wake_seq;
     hold_after_ready(codes_before);
     power_down(drop_phase, 1'b1);
     bias_off(back_phase);
+  endtask
+
+  // A dip in a burst: bias_ok falls with READY high, then comes back in pulses seen on none
+  // up to QUALIFY_EDGES - 1 edges, alone and then in a train with one low edge between, which
+  // leave READY low. A pulse one edge longer raises READY for exactly one cycle, from the
+  // edge on which its synchronised copy has been high QUALIFY_EDGES times, and bias_ok held
+  // high raises it again on the same edge of its run.
+  task automatic bias_pulses(input int count, input real rise_phase, input real fall_phase);
+    real seq_rise, lost, dipped, sync_up;
+    real early = rise_phase < fall_phase ? rise_phase : fall_phase;
+    real late  = rise_phase < fall_phase ? fall_phase : rise_phase;
+    int  codes_before = codes_checked;
+    wake_count = count;
+    set_bias(1'b1, rise_phase, seq_rise);
+    set_en(1'b1, fall_phase, seq_rise);
+    cycles(2);
+    #(SEQ_PERIOD / 2);
+    wait_ready(count, QUALIFY_EDGES - 2);
+    hold_after_ready(codes_before);
+
+    set_bias(1'b0, fall_phase, lost);
+    cycles(2);
+    #(SEQ_PERIOD / 2);
+    check(ready === 1'b0 && same_time(ready_fell, lost + 2 * SEQ_PERIOD),
+          $sformatf("READY %b two edges after bias_ok fell, last fell %.3f ns after it", ready,
+                    ready_fell - lost));
+    dipped = $realtime;
+
+    bias_pulse(0, early, late, sync_up);
+    for (int edges = 1; edges < QUALIFY_EDGES; edges++) begin
+      cycles(2);
+      bias_pulse(edges, rise_phase, fall_phase, sync_up);
+    end
+    cycles(2);
+    repeat (3) bias_pulse(QUALIFY_EDGES - 1, rise_phase, fall_phase, sync_up);
+    cycles(3);
+    check(pd === 1'b0 && ready === 1'b0 && ready_rose < dipped,
+          $sformatf("READY rose %.3f ns into pulses of bias_ok shorter than %0d edges",
+                    ready_rose - dipped, QUALIFY_EDGES));
+
+    bias_pulse(QUALIFY_EDGES, rise_phase, fall_phase, sync_up);
+    cycles(3);
+    check(same_time(ready_rose, sync_up + (QUALIFY_EDGES - 1) * SEQ_PERIOD)
+          && same_time(ready_fell, sync_up + QUALIFY_EDGES * SEQ_PERIOD),
+          $sformatf("READY rose %.3f ns and fell %.3f ns after a synchronised pulse of %0d edges",
+                    ready_rose - sync_up, ready_fell - sync_up, QUALIFY_EDGES));
+
+    codes_before = codes_checked;
+    set_bias(1'b1, rise_phase, seq_rise);
+    cycles(QUALIFY_EDGES + 1);
+    #(SEQ_PERIOD / 2);
+    check(ready === 1'b1 && same_time(ready_rose, seq_rise + (QUALIFY_EDGES + 1) * SEQ_PERIOD),
+          $sformatf("READY is %b, last rose %.3f ns after bias_ok came back", ready,
+                    ready_rose - seq_rise - rise_phase));
+    hold_after_ready(codes_before);
+    power_down(fall_phase, 1'b1);
+    bias_off(rise_phase);
+  endtask
+
+  // Pulses before the count ends: one in power-down longer than QUALIFY_EDGES edges, one of
+  // QUALIFY_EDGES edges just after PD falls. Neither leaves READY to rise at the count's end
+  // while bias_ok is low, and bias_ok held high then raises READY after its own run.
+  task automatic bias_early(input int count, input real phase);
+    real seq_rise, sync_up;
+    int  codes_before;
+    wake_count = count;
+    bias_pulse(QUALIFY_EDGES + 2, phase, phase, sync_up);
+    set_en(1'b1, phase, seq_rise);
+    cycles(2);
+    bias_pulse(QUALIFY_EDGES, phase, phase, sync_up);
+    cycles(count + 4);
+    check(pd === 1'b0 && ready === 1'b0 && ready_rose < seq_rise,
+          $sformatf("READY %b past the count of %0d with bias_ok low", ready, count));
+    codes_before = codes_checked;
+    set_bias(1'b1, phase, seq_rise);
+    cycles(QUALIFY_EDGES + 1);
+    #(SEQ_PERIOD / 2);
+    check(ready === 1'b1 && same_time(ready_rose, seq_rise + (QUALIFY_EDGES + 1) * SEQ_PERIOD),
+          $sformatf("READY is %b, last rose %.3f ns after bias_ok came back", ready,
+                    ready_rose - seq_rise - phase));
+    hold_after_ready(codes_before);
+    power_down(phase, 1'b1);
+    bias_off(phase);
   endtask
 
   // bias_ok lost in a burst and back only after EN has fallen: READY stays low.
@@ -479,7 +601,7 @@ module tb_wake_seq;
     set_en(1'b1, phase, seq_rise);
     cycles(2);
     #(SEQ_PERIOD / 2);
-    wait_ready(count);
+    wait_ready(count, QUALIFY_EDGES - 2);
     hold_after_ready(codes_before);
     set_bias(1'b0, phase, lost);
     cycles(2);
@@ -508,7 +630,7 @@ module tb_wake_seq;
   // SEQUENCE
   int  counts[4] = '{0, 1, 13, 15};
   real phases[5] = '{0.001, 2.6, 5.1, 7.5, 9.999};  // ns after a SEQCLK rising edge
-  int  offsets[4] = '{-1, 0, 1, 6};                  // cycles from the count's end to BIAS_OK
+  int  offsets[5] = '{-3, -1, 0, 1, 6};              // cycles from the count's end to qualification
 
   initial begin
     $timeformat(-9, 3, " ns", 0);
@@ -538,7 +660,7 @@ module tb_wake_seq;
     // BIAS_OK before, with and after the count's end, lost in a burst, and never
     bias_off(3.8);
     foreach (counts[c]) begin
-      bias_arrives(counts[c], -(2 + counts[c]), phases[c], phases[4 - c]);
+      bias_arrives(counts[c], -(3 + counts[c]), phases[c], phases[4 - c]);
       foreach (offsets[o])
         bias_arrives(counts[c], offsets[o], phases[(c + o + 1) % 5], phases[(c + 2 * o) % 5]);
     end
@@ -549,8 +671,15 @@ module tb_wake_seq;
     bias_drop(13, 11, 5, 0.001, 9.999);  // synchronised low on the count's last edge
     bias_drop(13, 9, 6, 5.1, 5.1);       // back after the count ends
     bias_drop(0, 3, 2, 9.999, 2.6);
-    bias_drop(1, 0, 1, 5.1, 0.001);
+    bias_drop(1, 0, 1, 5.1, 0.001);      // before the first run reaches its count
+    bias_drop(0, 1, 1, 2.6, 7.5);        // on the first run's last edge
     bias_drop(15, 20, 9, 0.001, 7.5);
+
+    // BIAS_OK pulses after a dip and before the count's end
+    foreach (counts[c]) bias_pulses(counts[c], phases[c], phases[3 - c]);
+    bias_pulses(13, 9.999, 0.001);
+    bias_early(15, 7.5);
+    bias_early(13, 0.001);
 
     bias_lost(13, 2.6);
     bias_lost(0, 9.999);

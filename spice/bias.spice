@@ -93,57 +93,84 @@ xri1 inject inject1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xri2 inject1 inject2 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 xri3 inject2 VBN VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
 
-* REGULATION AND HEADROOM
-* On a slow supply ramp the sensor releases with VDD at 0.9 to 1.3 V, before the gates have
-* the headroom to decide. Two comparators hold BIAS_OK low until then. The first passes once
-* Y is within about 25 mV of VSW/2 (the replica at 85 % of its current or more); its VSW/2
-* device is twice as wide, which sets that offset in weak inversion. The second passes once
-* the replica tails' drain, which every cascoded and latch tail follows, stands above VSW/2
-* (about 70 mV over VDSAT). The second alone passes at release, while the current is still
-* low, and fails again as the current comes up on a supply that cannot carry it. The pairs
-* are small because their gate charge kicks VSW/2, which the OTA takes as its reference.
-xrgt loose_tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, a fortieth of the replica diode
-xrgr loose_ref vsw loose_tail loose_tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the Y device: about 25 mV of offset
-xrgy loose y loose_tail loose_tail sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrgd loose_ref loose_ref loose_source VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrgo loose loose_ref loose_source VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhct head_tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhcr head_ref vsw head_tail head_tail sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhcs head_low rep_tail head_tail head_tail sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhcd head_ref head_ref head_source VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhco head_low head_ref head_source VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* HOLD-DOWN REFERENCE
+* A twentieth of the floor reference, mirrored into a weak pull-down on the supply term's
+* output, so that output reads as failing while its comparator has no tail current. The
+* floor runs from about 0.7 V of supply, long before the loop does.
+xhdp hold_ref floor_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the start-up sensor's pull-up
+xhdn hold_ref hold_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about an eighth of it reaches the output
 
-* Weak pull-ups, as the sensor's, so that a comparator still without current reads as failing,
-* and switches that hold both failing in power-down. Without them BIAS_OK pulsed high for
-* 30 ns at the release on a supply ramp.
-xrgu loose floor_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhcu head_low floor_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrgh loose active VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhch head_low active VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The mirrors' sources open in power-down, or the holds would drain through the pairs.
-xrgw loose_source active VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhcw head_source active VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* REGULATION TERM
+* Passes once Y stands within about 40 mV of VSW/2 (the replica at 78 % of its current or
+* more). The offset is the Y device's degeneration, two unit loads carrying half the tail,
+* and most of the tail is a fortieth of the replica current, so the offset stays a nearly
+* fixed share of VSW/2 at every corner and temperature. Under 30 samples, with every random
+* offset, the margin averages 41 to 46 mV with a sigma of 9 to 11 mV at each corner.
+* A microamp from the floor keeps the pair deciding before the loop starts, so reg_fail is
+* high while Y is low, and the second stage, whose pull-up mirrors the replica diode, cannot
+* pass before the pair has. A single stage with its output on the VSW/2 side passed for
+* 10 ns at the release, even with the offset reversed, while its mirror was still charging.
+xrgt reg_tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, a fortieth of the replica diode
+xrgf reg_tail floor_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA from the floor, so the pair decides before the loop starts
+xrgv reg_diode vsw reg_tail reg_tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2 of gate on VSW/2, 4.1 mV sigma
+xrgy reg_fail y reg_degen reg_degen sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same; own well, so the drop on its source adds no body effect
+xrgr1 reg_tail reg_degen1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.06 $ two unit loads: 32 mV at 2.6 uA
+xrgr2 reg_degen1 reg_degen VSS sky130_fd_pr__res_high_po w=0.35 l=5.06
+xrgd reg_diode reg_diode VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, so the mirror adds 1.7 mV sigma
+xrgo reg_fail reg_diode VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrgp reg_good vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.3 uA, and none without the loop's current
+xrgn reg_good reg_fail VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; reg_fail swings about a volt
+xrgs reg_good sleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held failing in power-down
+
+* SUPPLY TERM
+* Three fifths of VDD against the VREF divider's 0.90 V tap. It passes once VDD rises above
+* about 1.56 V, then shorts the unit at the top of its divider and keeps passing down to
+* about 1.52 V. The tail hangs on VBN, so the comparator has current only while the loop
+* drives the tails. At 1.52 V the replica tails keep about 50 mV over VDSAT at ss_cold, and
+* the loop regulates down to 1.40 V there, so this term sets the trip at every corner. It
+* replaces the replica-drain comparator, which had no hysteresis and held BIAS_OK to 1.57 V
+* at ss_cold.
+xssh sup_supply sup_top VSS sky130_fd_pr__res_high_po w=0.35 l=5.06 $ one unit load: about 36 mV of hysteresis with its switch
+xst1 sup_top sup_mid VSS sky130_fd_pr__res_high_po w=0.35 l=42 $ five 40 kOhm bars, 8 uA
+xst2 sup_mid sup_sense VSS sky130_fd_pr__res_high_po w=0.35 l=42
+xsb1 sup_sense sup_low1 VSS sky130_fd_pr__res_high_po w=0.35 l=42
+xsb2 sup_low1 sup_low2 VSS sky130_fd_pr__res_high_po w=0.35 l=42
+xsb3 sup_low2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=42
+xssw sup_supply sleep VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ at the top, so the divider falls to 0 V in power-down and the pair is off
+xshs sup_top supply_fail sup_supply VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about a tenth of the unit it shorts
+xsct sup_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ a tenth of a unit tail
+xsca sup_diode sup_sense sup_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.2 mV sigma; 5 mV of trip with the load
+xscb supply_good div6 sup_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xscd sup_diode sup_diode VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the pair keeps 0.14 V of drain at 1.52 V, ss_cold
+xsco supply_good sup_diode VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xscl supply_good hold_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.1 to 0.2 uA, a few mV toward failing
+xscs supply_good sleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held failing in power-down
+xsfn supply_fail supply_good VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; drives only the hysteresis switch
+xsfp supply_fail supply_good VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * BIAS GOOD
-* BIAS_OK is the NOR of sleep, the injector's drive and the two comparators, so it is low in
-* power-down and rises once, when the loop regulates with the replica in saturation. The
-* injector's drive is taken from inject_n, not from the sensor, because every gate on the
-* sense node delays the release (a second gate there moved it from 66.7 to 81 % at ss, -40 C,
-* 1.98 V with high passives). The comparators are held failing in power-down, so the race
-* between sleep falling and the injector turning on cannot pass a pulse.
-xinjp injecting inject_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinjn injecting inject_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xokp1 ok_mid1 sleep VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xokp2 ok_mid2 loose ok_mid1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xokp3 ok_mid3 head_low ok_mid2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xokp4 ok injecting ok_mid3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xokn1 ok injecting VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xokn2 ok head_low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xokn3 ok loose VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xokn4 ok sleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xobn1 ok_n ok VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xobp1 ok_n ok VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xobn2 BIAS_OK ok_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a 1x cell drives the 200 um route to the sequencer
-xobp2 BIAS_OK ok_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* BIAS_OK is the AND of active, the injector off and both terms, a NAND whose pull-up also
+* has a resistor. Each input must be driven high by a circuit that works, so a starved
+* comparator, a stalled loop or a low supply leaves ok_n at VDD and BIAS_OK low, and below
+* the pfets' threshold the resistor still holds ok_n at VDD. The injector's drive is taken
+* from inject_n, not from the sensor, because every gate on the sense node delays the release
+* (a second gate there moved it from 66.7 to 81 % at ss, -40 C, 1.98 V with high passives).
+* The comparator outputs are held low in power-down, so the race between active rising and
+* the injector turning on cannot pass a pulse.
+xokl VDD ok_n VSS sky130_fd_pr__res_high_po w=0.35 l=214 $ 200 kOhm, 8 to 10 uA while BIAS_OK is high; a pfet pull-up left ok_n floating below 0.9 V of supply
+xokpa ok_n active VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; the resistor alone took 2 ns to drop BIAS_OK after PD
+xokpi ok_n inject_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xokps ok_n supply_good VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xokpr ok_n reg_good VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoka ok_n active ok_stack1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four in series hold ok_n under 0.1 V against the resistor
+xoki ok_stack1 inject_n ok_stack2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoks ok_stack2 supply_good ok_stack3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xokr ok_stack3 reg_good VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xob1n ok ok_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xob1p ok ok_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xob2n ok_b ok VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xob2p ok_b ok VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xob3n BIAS_OK ok_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a 1x cell drives the 200 um route to the sequencer
+xob3p BIAS_OK ok_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends

@@ -99,3 +99,24 @@ def test_least_wake_counts_come_from_each_corners_wake_run(tmp_path, monkeypatch
 def test_least_wake_counts_fail_without_the_runs(tmp_path):
     with pytest.raises(FileNotFoundError):
         datasheet.least_wake_counts(tmp_path)
+
+
+def test_timing_table_lists_each_corner_in_order():
+    timing = {corner: (300 + k, 500 + k, 1800 - k, 240 + k, 60 - k)
+              for k, corner in enumerate(datasheet.CORNERS)}
+    text = datasheet.timing_table(timing)
+    assert text.count("   * - ") == 6
+    rows = [line for line in text.splitlines() if line.startswith("   * - ")]
+    assert rows[1] == "   * - Clock-to-output, min (ps)"
+    cells = text.split("Aperture delay after the pin clock falls (ps)")[1].split()
+    assert [cell for cell in cells if cell != "-"][:4] == ["60", "59", "58", "57"]
+
+
+def test_timing_table_needs_every_corner():
+    with pytest.raises(ValueError, match="corners"):
+        datasheet.timing_table({"tt": (1, 2, 3, 4, 5)})
+
+
+def test_output_timing_fails_without_the_runs(tmp_path):
+    with pytest.raises((OSError, ValueError)):
+        datasheet.output_timing(tmp_path)

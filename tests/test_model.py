@@ -1,4 +1,5 @@
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -243,6 +244,36 @@ def test_clocked_decisions_take_the_input_at_the_aperture():
     assert np.all(decided[:, 1].sum(axis=1) >= decided[:, 0].sum(axis=1))
 
 
+def test_clocked_hysteresis_holds_the_previous_decision():
+    """An input 1 mV above slice 8's threshold, then 1 mV below: with 4 mV of hysteresis the
+    slice keeps its first decision, low from the start; with none it follows the input."""
+    step = 1e-12
+    time = np.arange(0, 8e-9, step)
+    level = np.where(time < 4e-9, 1e-3, -1e-3)
+    falls = np.array([1.025e-9, 3.025e-9, 5.025e-9, 7.025e-9])
+    gains = {"preamp_gain": 5.0, "preamp_limit": 1.0, "track_gain": 2.0, "swing": 0.3}
+    found = np.array([0.0])
+    for hysteresis, expected in ((0.0, [1, 1, 0, 0]), (4e-3, [0, 0, 0, 0])):
+        poles = {"preamp_tau": 1e-12, "track_tau": 1e-12, "hysteresis": hysteresis}
+        decided = model_fit.clocked_decisions(time, level, found, gains, poles, falls, falls - 1e-9, [0.1e-9])
+        assert decided[:, 0, 0].astype(int).tolist() == expected
+    poles["hysteresis"] = 1.5e-3
+    level = np.where(time < 4e-9, -1e-3, 1e-3)
+    decided = model_fit.clocked_decisions(time, level, found, gains, poles, falls, falls - 1e-9, [0.1e-9])
+    assert decided[:, 0, 0].astype(int).tolist() == [0, 0, 1, 1]
+
+
+def test_mean_hysteresis_of_known_steps():
+    assert model.mean_hysteresis([[2e-3, 4e-3], [3e-3, 3e-3]]) == pytest.approx(3e-3)
+    assert model.mean_hysteresis([0.0, 0.0]) == 0.0
+    with pytest.raises(ValueError):
+        model.mean_hysteresis([-2e-3, -4e-3])
+    with pytest.raises(ValueError):
+        model.mean_hysteresis([2e-3, np.nan])
+    with pytest.raises(ValueError):
+        model.mean_hysteresis([])
+
+
 def test_decision_instant_is_the_middle_of_the_best_run():
     apertures = np.arange(10) * 1e-12
     measured = np.array([[True, False], [False, True]])
@@ -279,6 +310,21 @@ def test_regeneration_events_take_only_small_starts():
     assert tau == pytest.approx(90e-12, rel=1e-3) and count == 1
     with pytest.raises(ValueError):
         model_fit.regeneration_events(time, latch[:, 1:], [1e-9], 0.02, 0.06)
+
+
+def test_regeneration_events_leave_out_a_start_too_small_to_grow_in_time():
+    # From 1 uV at 90 ps L1 needs 0.99 ns to reach 60 mV, past the 0.9 ns span, so that start
+    # is left out. A start of 2 mV, between low/30 and low/2, that stalls below 60 mV fails.
+    time = np.arange(0, 4e-9, 1e-13)
+    tiny, small = grow(time, 1e-6, 1e-9, 90e-12), grow(time, 2e-3, 1e-9, 90e-12)
+    for latch in (np.column_stack([tiny, small]), np.column_stack([small, tiny])):
+        tau, count = model_fit.regeneration_events(time, latch, [1e-9], 0.02, 0.06)
+        assert tau == pytest.approx(90e-12, rel=1e-3) and count == 1
+    with pytest.raises(ValueError):
+        model_fit.regeneration_events(time, tiny[:, None], [1e-9], 0.02, 0.06)
+    stalled = np.minimum(grow(time, 2e-3, 1e-9, 90e-12), 0.03)
+    with pytest.raises(ValueError):
+        model_fit.regeneration_events(time, stalled[:, None], [1e-9], 0.02, 0.06)
 
 
 def test_release_time_of_a_known_rise():
@@ -416,15 +462,27 @@ def test_probe_file_holds_one_value(tmp_path):
         model.read_probe(tmp_path / "r.txt")
 
 
-def test_offset_sigma_of_known_offsets():
-    offsets = np.array([[1e-3, -1e-3, 3e-3], [-3e-3, 0.0, 0.0]])
-    assert model.offset_sigma(offsets) == pytest.approx(np.sqrt(20e-6 / 5))
-    assert model.offset_sigma(2 * offsets) == pytest.approx(2 * model.offset_sigma(offsets))
-    assert model.offset_sigma(offsets + 5e-3) == pytest.approx(model.offset_sigma(offsets))
+def test_slice_sigmas_split_the_outer_slices():
+    # Inner slices at +-1 mV, outer ones at +-4 mV, all about a 2 mV mean.
+    offsets = np.array([[1e-3] * 15, [-1e-3] * 15]) + 2e-3
+    offsets[:, [0, 14]] = np.array([[6e-3, -2e-3], [-2e-3, 6e-3]])
+    inner, outer = model.slice_sigmas(offsets)
+    assert inner == pytest.approx(np.std([1e-3, -1e-3] * 13, ddof=1))
+    assert outer == pytest.approx(np.std([4e-3, -4e-3] * 2, ddof=1))
+    swapped_inner, swapped_outer = model.slice_sigmas(offsets, outer=(7, 8))
+    assert swapped_inner > inner and swapped_outer == pytest.approx(np.std([1e-3, -1e-3] * 2, ddof=1))
+    assert model.slice_sigmas(offsets + 5e-3) == pytest.approx((inner, outer))
+
+
+@pytest.mark.parametrize("offsets", [np.zeros((1, 15)), np.full((2, 15), np.nan), np.zeros(15)])
+def test_slice_sigmas_need_every_slice_at_two_seeds(offsets):
     with pytest.raises(ValueError):
-        model.offset_sigma([1e-3])
+        model.slice_sigmas(offsets)
+
+
+def test_slice_sigmas_refuse_an_unknown_slice():
     with pytest.raises(ValueError):
-        model.offset_sigma([1e-3, np.nan, 2e-3])
+        model.slice_sigmas(np.zeros((2, 15)), outer=(1, 16))
 
 
 def test_staircase_thresholds_lie_half_a_step_below_the_first_high_step():
@@ -443,6 +501,26 @@ def test_staircase_thresholds_lie_half_a_step_below_the_first_high_step():
         model_fit.staircase_thresholds(time, decisions, instants, steps[::-1])
 
 
+def test_updown_thresholds_read_both_ways():
+    # Levels -2..2 mV up and down again, read at 0.5 ns + 1 ns k. Output 1 is high from the
+    # fourth read up (1 mV) to the second read down (1 mV), output 2 from the third read up
+    # (0 mV) to the fourth read down (-1 mV).
+    time = np.arange(0, 11e-9, 1e-12)
+    instants = 0.5e-9 + 1e-9 * np.arange(10)
+    steps = 1e-3 * np.arange(-2, 3)
+    highs = [(3e-9, 7e-9), (2e-9, 9e-9)]
+    decisions = np.column_stack([np.where((time > on) & (time < off), 0.3, -0.3) for on, off in highs])
+    rising, falling = model_fit.updown_thresholds(time, decisions, instants, steps)
+    assert rising == pytest.approx([0.5e-3, -0.5e-3])
+    assert falling == pytest.approx([0.5e-3, -1.5e-3])
+    swapped = model_fit.updown_thresholds(time, decisions[:, ::-1], instants, steps)
+    assert swapped[0] == pytest.approx(rising[::-1]) and swapped[1] == pytest.approx(falling[::-1])
+    with pytest.raises(ValueError):
+        model_fit.updown_thresholds(time, decisions, instants[:9], steps)
+    with pytest.raises(ValueError):
+        model_fit.updown_thresholds(time, np.full((time.size, 1), 0.3), instants, steps)
+
+
 def test_bias_must_be_steady_at_the_first_sample():
     time = np.arange(0, 100e-9, 1e-9)
     vbn = 0.7 * (1 - np.exp(-time / 5e-9))
@@ -451,12 +529,20 @@ def test_bias_must_be_steady_at_the_first_sample():
         model_fit.bias_steady(time, vbn, 10e-9)
 
 
-def test_staircase_file_holds_the_steps_and_every_centre(tmp_path):
-    path = model.write_staircase(tmp_path / "l.spice", adc.ideal_transitions(1.0), model.COARSE)
+def test_staircase_file_holds_the_steps_every_centre_and_the_levels_up_and_down(tmp_path):
+    staircase = {"settle": 10, "levels": 3, "vstart": -1e-3, "vstep": 1e-3}
+    path = model.write_staircase(tmp_path / "l.spice", adc.ideal_transitions(1.0), staircase)
     lines = path.read_text().splitlines()
-    assert lines[0] == ".param settle=10 levels=51 vstart=-0.025 vstep=0.001"
+    assert lines[0] == ".param settle=10 levels=3 vstart=-0.001 vstep=0.001"
     assert lines[1].split()[1] == "centre1=-0.4375" and lines[1].split()[-1] == "centre15=0.4375"
     assert len(lines[1].split()) == 16
+    assert lines[2] == "vlevel level 0 pwl(0 -0.001"
+    values = [float(word) for word in re.findall(r"\} (\S+)", "\n".join(lines[3:]).rstrip(")"))]
+    assert values == [-1e-3, 0.0, 0.0, 1e-3, 1e-3, 1e-3, 1e-3, 0.0, 0.0, -1e-3]
+    assert "{sample + (settle + 0)*period + 0.3n + edge}" in lines[3]
+    assert lines[-1].endswith(")") and len(lines) == 8
+    with pytest.raises(ValueError):
+        model.write_staircase(tmp_path / "m.spice", adc.ideal_transitions(1.0), dict(staircase, levels=1))
 
 
 def test_included_files_replace_their_markers(tmp_path):
@@ -493,7 +579,7 @@ def parameters(**changes):
     values = {f"threshold_{k}": (k - 8) * LSB for k in range(1, 16)}
     values.update(preamp_gain=100.0, preamp_limit=1.0, preamp_tau=1e-13, track_gain=10.0, swing=0.3,
                   track_tau=1e-13, aperture=100e-12, regen_tau=50e-12, resolve_v=0.15, clk_to_q=300e-12,
-                  bias_settle=50e-9, bias_release=30e-9)
+                  bias_settle=50e-9, bias_release=30e-9, hysteresis=0.0)
     values.update(changes)
     return values
 
@@ -622,3 +708,41 @@ def test_a_sample_on_a_threshold_is_a_wrong_decision(tmp_path):
                 f"+start={-8 * step}", f"+step={step}"]
     assert run_model(program, path, tmp_path / "out.txt", settings).returncode == 0
     assert model.read_decisions(tmp_path / "out.txt") == (0, 1)
+
+
+def test_outer_sigma_draws_offsets_of_slices_1_and_15_alone(tmp_path):
+    program = compile_bench(tmp_path)
+    path = write_parameters(tmp_path / "p.txt", parameters())
+    assert run_model(program, path, tmp_path / "plain.txt").returncode == 0
+    _, plain = model.read_record(tmp_path / "plain.txt", 8, 64)
+    moved = {}
+    for name, sigmas in (("outer", ["+offset_sigma=0", "+offset_sigma_outer=0.03"]),
+                         ("inner", ["+offset_sigma=0.03", "+offset_sigma_outer=0"])):
+        result = run_model(program, path, tmp_path / f"{name}.txt", SINE + sigmas + ["+seed=3"])
+        assert result.returncode == 0, result.stdout + result.stderr
+        _, codes = model.read_record(tmp_path / f"{name}.txt", 8, 64)
+        changed = codes != plain
+        assert np.any(changed)
+        moved[name] = set(np.concatenate([codes[changed], plain[changed]]).tolist())
+    assert moved["outer"] <= {0, 1, 14, 15}
+    assert not moved["inner"] <= {0, 1, 14, 15}
+
+
+def test_hysteresis_moves_the_threshold_of_a_rising_ramp(tmp_path):
+    # Every sample before the flip was decided low, so a rising ramp flips half the hysteresis
+    # above the threshold: 4 steps of hysteresis move the first high sample of slice 8 by 2.
+    program = compile_bench(tmp_path)
+    step = LSB / 64
+    settings = ["+record=ramp", "+rate=500e6", "+source_tau=1e-13", "+warm=8", "+steps=16",
+                f"+start={-8 * step}", f"+step={step}"]
+    first = {}
+    for hysteresis in (0.0, 4 * step):
+        # The push on L1 is the hysteresis through the static gains, so they must be the
+        # converter's, not the near-ideal ones of the other records.
+        path = write_parameters(tmp_path / "p.txt", parameters(preamp_gain=2.6, preamp_limit=0.6, track_gain=1.3,
+                                                               hysteresis=hysteresis))
+        assert run_model(program, path, tmp_path / "out.txt", settings).returncode == 0
+        levels, codes = model.read_record(tmp_path / "out.txt", 8, 16)
+        first[hysteresis] = float(levels[np.argmax(codes >= 8)])
+    assert first[0.0] == pytest.approx(0.5 * step)
+    assert first[4 * step] == pytest.approx(2.5 * step)

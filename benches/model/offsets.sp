@@ -1,19 +1,20 @@
-frameflash model: clocked offsets of all fifteen slices, threshold search on one staircase
+frameflash model: clocked offsets and hysteresis of all fifteen slices on one staircase
 
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
 
 * The converter's blocks in the order of frameflash_core, at the top level so that each slice
 * takes its own input: one seed then draws the same mismatch as in the slices deck. Each slice
-* sees the offset deck's staircase moved to its own centre, so one run finds every slice's
-* clocked threshold as the offset deck finds slice 8's. The staircase (settle, levels, vstart,
-* vstep) and the centres (centre1 to centre15) come from the included file.
+* sees one staircase, up and then down again, moved to its own centre, so one run finds every
+* slice's clocked threshold from below and from above. The staircase (settle, levels, vstart,
+* vstep, the source vlevel on node `level`) and the centres (centre1 to centre15) come from the
+* included file; level k is flat from 0.3 ns after sample settle+k-1 to sample settle+k.
 .param period=2n edge=50p
-.include OFFSET_LEVELS
 * L1 samples on the first CKS fall, about 1.23 ns at tt; L2 holds sample k from the next rise of
 * CKS, so the decision read 1.8 ns after `sample` is held at every corner.
 .param sample=1.23n
-.param stop={sample + (settle + levels)*period + 2n}
+.include OFFSET_LEVELS
+.param stop={sample + (settle + 2*levels)*period + 2n}
 .csparam sample={sample} period={period} settle={settle} levels={levels}
 .csparam vstart={vstart} vstep={vstep} stop={stop}
 
@@ -34,13 +35,7 @@ vclkn clknsrc 0 pulse({vdd-0.15} {vdd-0.45} 0 {edge} {edge} {period/2-edge} {per
 rclkp clkpsrc clkp 50
 rclkn clknsrc clkn 50
 
-* INPUT STAIRCASE
-* A ramp less a sawtooth of the same slope gives flat steps of vstep with 50 ps edges.
-* Each step begins 0.3 ns after a sample, so level k is flat well before sample settle+k.
-.param ramp_start={sample + settle*period - period + 0.3n}
-.param saw={vstep*(period - edge)/period}
-vramp ramp 0 pwl({ramp_start} {vstart} {ramp_start + 200*period} {vstart + 200*vstep})
-vsaw ramp level pulse(0 {saw} {ramp_start} {period - edge} {edge} 0 {period})
+* INPUT
 vcm common 0 1.2
 eshift1 level1 0 value={v(level) + centre1}
 einp1 inp1_src common level1 0 0.5

@@ -7,6 +7,7 @@ frameflash model: the near-Nyquist sine of the sine deck, for one mismatch sampl
 * The sine deck's stimulus and converter, without its power measurements. The converter's
 * devices are the same instances in the same order as in the slices deck, so one seed draws
 * the same mismatch in both.
+.param count=64 cycles=31 amplitude=0.49 phase=17
 .include benches/sine_stimulus.spice
 
 .control

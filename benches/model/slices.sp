@@ -7,18 +7,19 @@ frameflash model: thresholds, track path, L1 regeneration and clock-to-output of
 * TIMELINE
 * The clock rests high through the triangle, so every L1 tracks: a triangle over the full
 * input range gives the thresholds and the static transfer. The clock then runs, first under
-* 32 samples of the near-Nyquist sine, which give the track path as the slices work, then
-* under eleven samples of single levels and ramps after one idle sample.
+* 24 samples of a full-scale sine at 211 MHz, which give the track path as the slices work,
+* then under eleven samples of single levels and ramps after one idle sample.
 .param rate=500e6 period={1/rate}
 .param lsb=0.0625 span=0.56 sweep=6n
-.param sine_start={4*sweep + 1n} clock_start={sine_start + period/2} sine_samples=32 warm=4
+.param sine_start={4*sweep + 1n} clock_start={sine_start + period/2} sine_samples=24 warm=4
 .param samples={sine_samples + 12} slope=0.75e9 vernier=24p
 .param stop={clock_start + (samples - 1)*period + 1.2n}
 
-* The sine's samples fall half a sample's phase step (360/128 degrees) away from those of the
-* sine deck's record, so the record is not among them. The sine is switched on and off at
-* its zero crossings, the last of them inside the idle sample.
-.param amplitude=0.49 frequency={31/64*rate} phase={17 + 360/128}
+* The sine lies apart from both compared records (242 MHz at 0.49 V and 102 MHz at 0.354 V):
+* 27 cycles in 64 samples at the full scale, 0.5 V, whose peaks take the outer slices out of
+* limiting and 62 mV past their thresholds. It is switched on and off at its zero crossings,
+* the last of them inside the idle sample.
+.param amplitude=0.5 frequency={27/64*rate} phase=0
 .param sine_on={sine_start - phase/(360*frequency)}
 .param sine_off={sine_on + ceil((clock_start + (sine_samples - 1)*period + 0.8n - sine_on)*2*frequency)/(2*frequency)}
 .csparam rate={rate} span={span} sweep={sweep} amplitude={amplitude} frequency={frequency}
@@ -48,13 +49,13 @@ rclkn clknsrc clkn 50
 
 * INPUT
 * Triangle, then the sine, then one input a sample, each set just after the sample before.
-* Ramp samples 1 to 4 ramp through the whole input range at the near-Nyquist sine's steepest
-* slope, up and down in turn, each crossing zero 24 ps later against its own clock edge than
-* the one before, so that their codes bracket the instant at which the slices sample. Ramp
-* sample 0 lies half an LSB below slice 8's threshold. The last ramp is cut short after its
-* sample, so that the preamplifiers have settled when samples 5 to 10 start L1's regeneration
-* from steady levels 1, 5 and 9 mV to either side of slice 8's ideal threshold. Under mismatch
-* one of them still lies within 2 mV of the threshold for offsets up to 11 mV.
+* Ramp samples 1 to 4 ramp through the whole input range at 0.75 V/ns, up and down in turn,
+* each crossing zero 24 ps later against its own clock edge than the one before, so that
+* their codes bracket the instant at which the slices sample. Ramp sample 0 lies half an LSB
+* below slice 8's threshold. The last ramp is cut short after its sample, so that the
+* preamplifiers have settled when samples 5 to 10 start L1's regeneration from steady levels
+* 1, 5 and 9 mV to either side of slice 8's ideal threshold. Under mismatch one of them still
+* lies within 2 mV of the threshold for offsets up to 11 mV.
 .param half={lsb/2}
 .param edge0={clock_start + (sine_samples + 1)*period + 25p}
 .param cross1={edge0 + 1*period + (1 - 2.5)*vernier}
@@ -120,7 +121,9 @@ save xcore.xslice9.l1_p xcore.xslice9.l1_n xcore.xslice10.l1_p xcore.xslice10.l1
 save xcore.xslice11.l1_p xcore.xslice11.l1_n xcore.xslice12.l1_p xcore.xslice12.l1_n
 save xcore.xslice13.l1_p xcore.xslice13.l1_n xcore.xslice14.l1_p xcore.xslice14.l1_n
 save xcore.xslice15.l1_p xcore.xslice15.l1_n
-tran 1p $&stop 0 20p
+* The error control sets the step and 40 ps caps it. A 20 ps cap gave the same parameters at
+* tt within 1.3 % (regeneration) in nearly twice the time.
+tran 1p $&stop 0 40p
 set wr_singlescale
 set wr_vecnames
 wrdata slices.txt v(clkp)-v(clkn) v(xcore.cksp)-v(xcore.cksn) v(diff) v(vinp)-v(vinn)
