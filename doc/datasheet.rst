@@ -183,10 +183,14 @@ or on the second SEQCLK edge after BIAS_OK rises, whichever is later, and falls 
      - rises WAKE_COUNT cycles after PD falls (with PD for a count of 0)
      - follows EN
    * - BIAS_OK high after the count ends
-     - rises on the second SEQCLK edge after BIAS_OK rises
+     - rises on the fifth SEQCLK edge after BIAS_OK rises, once four edges in a row have
+       found it high after its synchroniser
+     - follows EN
+   * - BIAS_OK high for fewer than four edges
+     - stays low
      - follows EN
    * - BIAS_OK falls while EN is high
-     - falls on the second SEQCLK edge after it, and rises again on the second edge after
+     - falls on the second SEQCLK edge after it, and rises again on the fifth edge after
        BIAS_OK returns; the count keeps running
      - stays low
    * - BIAS_OK never rises

@@ -157,7 +157,7 @@ xsfp supply_fail supply_good VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 * (a second gate there moved it from 66.7 to 81 % at ss, -40 C, 1.98 V with high passives).
 * The comparator outputs are held low in power-down, so the race between active rising and
 * the injector turning on cannot pass a pulse.
-xokl VDD ok_n VSS sky130_fd_pr__res_high_po w=0.35 l=214 $ 200 kOhm, 8 to 10 uA while BIAS_OK is high; a pfet pull-up left ok_n floating below 0.9 V of supply
+xokl VDD ok_n VSS sky130_fd_pr__res_high_po w=0.35 l=214 $ 200 kOhm, 8 to 10 uA while BIAS_OK is high; a lone weak pfet pull-up left ok_n floating below 0.9 V of supply
 xokpa ok_n active VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; the resistor alone took 2 ns to drop BIAS_OK after PD
 xokpi ok_n inject_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xokps ok_n supply_good VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
