@@ -14,9 +14,11 @@ reference, so the 300 mV swing holds over supply and temperature without trim.
 - 4 bits, 1.0 V peak-to-peak differential full scale (62.5 mV LSB), 50 ohm source
 - 500 MS/s; every code present at 1 GS/s at typical (stretch figure)
 - ENOB 3.9 bit at near-Nyquist input, typical (3.5 bit at the slow, hot corner)
-- about 33 mW at 500 MS/s, under 2.5 uA in power-down
-- READY 151 ns after EN with the count used in test (13), and never before the bias block's
-  BIAS_OK, so a supply ramp with EN already high cannot raise it early
+- about 33 mW at 500 MS/s, under 3 uA in power-down
+- READY 151 to 161 ns after EN with the count used in test (13), and never before the bias
+  block's BIAS_OK has held for four SEQCLK edges, so a supply ramp with EN already high cannot
+  raise it early
+- outputs valid for over 90 % of the 2 ns period at every corner
 - one comparator slice 48.32 x 20.18 um, fifteen on a 20.2 um pitch
 
 Every figure in this datasheet comes from simulation; nothing has been measured on silicon.
@@ -156,8 +158,8 @@ Notes on the table:
 
 - The transition error of 0 LSB means that every transition lies within the ramp's 1/16 LSB
   resolution of its ideal place.
-- The code error of 1 LSB after READY (ff_hot) is a decision on a sample within 1/4 LSB of a
-  threshold; every sample clear of the thresholds by more has its exact code.
+- The code error after READY is each code against the code of the same input phase in the
+  run's last record, long after the bias has settled (wake bench, 234 MHz input).
 - The sequencer's slacks are at the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
   1.95 V) standard-cell Liberty, the nearest the kit has to the specified range; no Liberty
   covers 125 C.
@@ -168,10 +170,12 @@ Wake-up timing
 .. image:: wake_tt.png
 
 EN is synchronised in two SEQCLK flops; PD falls straight from the second, 20 to 30 ns after
-EN rises, and the bias starts. The bias block raises BIAS_OK once its loop regulates with the
-replica in saturation (Y within about 25 mV of VSW/2 and the replica tails' drain above
-VSW/2, after the start-up has released). READY rises WAKE_COUNT SEQCLK cycles after PD falls
-or on the second SEQCLK edge after BIAS_OK rises, whichever is later, and falls with EN.
+EN rises, and the bias starts. The bias block raises BIAS_OK once the start-up has released,
+the loop regulates (Y within about 32 mV of VSW/2, the replica at about 80 % of its current or
+more) and the supply stands above its trip. BIAS_OK rises 41.9 to 77.1 ns after release (88.7
+ns at worst over 30 mismatch samples at ss_cold) and falls within 0.6 ns of PD rising. READY
+rises WAKE_COUNT SEQCLK cycles after PD falls or on the fifth SEQCLK edge after BIAS_OK rises,
+whichever is later, and falls with EN.
 
 .. list-table::
    :header-rows: 1
@@ -206,15 +210,20 @@ or on the second SEQCLK edge after BIAS_OK rises, whichever is later, and falls 
 A BIAS_OK low shorter than a SEQCLK cycle that falls between two edges is not seen. A change
 of BIAS_OK inside a flop's setup window can move READY by one cycle.
 
-The wake bench (transistors, the sequencer's logic in the simulator) runs with WAKE_COUNT 13:
-READY comes 151.0 to 151.1 ns after EN at every corner, BIAS_OK having risen 31.9 to 84.7 ns
-before it, and every sample after READY is within 1 LSB of its ideal code (0 LSB at tt,
-ss_cold and ss_hot). The ideal code is taken
-from the input at the slices' own sampling instant: CKS falls about 300 ps (390 ps at ss_hot)
-after the pins' clock, and the preamplifier and L1's track path delay the input by about
-the same, so the slices decide on the input 320 to 390 ps before CKS falls. The wake post
-finds that delay from the record, as a sine fit finds its phase, and prints it. From the same
-runs, the least count after which every later sample is within 1 LSB:
+The wake bench (transistors, the sequencer's logic in the simulator) runs with WAKE_COUNT 13
+and a 234 MHz input (15 cycles in 32 samples): READY comes 151.0 to 161.1 ns after EN, BIAS_OK
+having risen 41.8 to 77.2 ns before it, and every code after READY equals the code of the
+same input phase in the run's last record at every corner. CKS falls about 300 ps (387 ps
+at ss_hot) after the pins' clock, and the slices decide on the input 237 to 277 ps before CKS
+falls (the track delay, fitted on the last record as a sine fit finds its phase). Output
+timing and the aperture delay at each corner:
+
+.. include:: datasheet_timing.rst
+
+Clock-to-output is taken from the pin clock's falling edge to each output standing beyond half
+its settled level (max), and from the next edge to the first output leaving that level (min),
+on the eighth-LSB ramp. From the wake runs, the least count after which every later sample is
+within 1 LSB:
 
 .. include:: datasheet_wake.rst
 
@@ -225,12 +234,14 @@ before READY at every corner and is the recommended setting.
 Supply ramp
 -----------
 
-With EN and RST_N high while VDD ramps from 0 in 1 us, BIAS_OK rises only once the supply
-carries the replica in saturation: at 1.22 V (ff_hot), 1.37 V (ss_hot), 1.42 V (tt) and
-1.59 V (ss_cold). READY follows 14.7 to 20.0 ns later, and every sample after it is within
-1 LSB of its ideal code (wake_ramp bench, every corner). A
-BIAS_OK from the start-up sensor alone rose with VDD between 0.91 and 1.32 V, before the
-gates could decide (design notes).
+BIAS_OK trips on the supply with hysteresis: it falls as VDD drops through 1.522 to 1.528 V and
+rises again at 1.559 to 1.565 V (36 to 38 mV of hysteresis; bias_good bench, every corner).
+Under 30 mismatch samples at ss_cold the falling trip stays 72.9 to 104.1 mV under the 1.62 V
+floor and the rising one at or under 1.584 V. On supply ramps from 0 in 100 ns and in 10 us
+with the block enabled, BIAS_OK rises exactly once, with VBN at 99.7 to 101.3 % of its final
+value (bias_ramp bench). With EN and RST_N high while VDD ramps from 0 in 400 ns, the converter
+raises BIAS_OK once, READY follows 41.8 to 47.4 ns later, and every code after it equals the
+code of the same phase in the run's last record (wake_ramp bench, every corner).
 
 Power-down entry and exit
 -------------------------
@@ -238,7 +249,7 @@ Power-down entry and exit
 EN low drops READY and raises PD together, on the second SEQCLK rising edge after EN falls
 (EN passes the same two synchroniser flops). PD pulls every tail gate (VBN) to VSS, opens the
 swing divider, turns the start-up, the OTA's floor and the bias-good comparators off and
-holds BIAS_OK low; only leakage remains (0.22 uA at tt, 2.32 uA at ff_hot). The ladder's bench references are
+holds BIAS_OK low; only leakage remains (0.22 uA at tt, 2.81 uA at ff_hot). The ladder's bench references are
 switched off by the system. EN low for one cycle during a wake restarts the count, and so
 does a reset. On exit the start-up injects current into the replica until it carries 30 to
 75 % of its final value, then releases; the loop settles within 1 % in at most 71.8 ns on
@@ -300,9 +311,12 @@ testbench as the two sit on the chip (the README shows the instances). Its equat
 
 - the differential input passes the preamplifier, a stage that limits as tanh with its own
   pole and a short pure delay, and L1 while the clock is high, a clipped stage with its own
-  pole; both poles are fitted on a clocked near-Nyquist sine at the corner;
+  pole; both poles come from a clocked full-scale sine at 211 MHz at the corner, apart from
+  every record the model is compared on;
 - each slice samples a fixed aperture after the clock falls and compares with its own
   threshold, taken from the transistor ladder and slices at the same corner;
+- L1 leans toward L2's last decision by the slice's hysteresis, measured on staircases up
+  and down;
 - L1 regenerates with its time constant (80 to 150 ps) and must reach its decision level in
   the half period it has; a decision that does not is late or wrong, as on transistors;
 - the thermometer code passes the XOR encoder's Gray and binary equations with its ranks, so
@@ -313,11 +327,14 @@ testbench as the two sit on the chip (the README shows the instances). Its equat
 
 Parameters: ``+model_params=FILE`` (the file that the ``model`` bench writes at each corner;
 without it the typical figures), and ``+offset_sigma=VOLTS +seed=N`` for random slice offsets,
-off by default. The model's figures at each corner are in the characteristics table and in
-the model bench's output (``make model``). Its ENOB over 100 offset draws uses the sigma of 30
-clocked offsets (fifteen slices at two seeds) that the model bench measures under mismatch at
-the same corner, 3.35 to 4.00 mV, not the offset bench's 5.26 to 6.22 mV of slice 8 alone; the
-mean over the draws is 3.69 bit at ss_hot and 3.86 to 3.94 bit elsewhere.
+off by default, with ``+offset_sigma_outer=VOLTS`` for slices 1 and 15. The model's figures at
+each corner are in the characteristics table and in the model bench's output (``make model``).
+Its ENOB over 100 offset draws uses the sigma that its offsets deck measures under mismatch at
+the same corner, with each offset taken between a rising and a falling staircase: 5.36 to
+6.71 mV for the inner slices and 5.77 to 6.35 mV for slices 1 and 15 in the CI run. Over the
+draws the mean is 3.61 bit at ss_hot and 3.82 to 3.85 bit elsewhere, and the least 3.46 bit
+(ss_hot). On the second record (102 MHz, -3 dBFS), which no fit has seen, the model lies
+within 0.025 to 0.093 bit of the transistors at every corner.
 
 Layout
 ------

@@ -517,7 +517,8 @@ Fix
    comparators (2 and 4 um pfet pairs on 5 uA): Y within about 25 mV of VSW/2, and the
    replica tails' drain above VSW/2. Weak pull-ups hold each comparator failing until it has
    current, and switches hold both failing in power-down. The sense node carries only the
-   NAND, as before, and the bias settles as before.
+   NAND, as before, and the bias settles as before. That circuit was replaced later (BIAS_OK
+   under mismatch, on ramps and on supply dips).
 
 Model loss at the slow corners
 ------------------------------
@@ -704,3 +705,58 @@ Cause
 Fix
    A start below a thirtieth of the lowest step is measured if L1 reaches the upper level
    within the window and left out otherwise. Any other start that stalls still fails.
+
+BIAS_OK under mismatch, on ramps and on supply dips
+---------------------------------------------------
+
+Symptom
+   Under fixed-seed samples at ss_cold, BIAS_OK never rose on 3 dice of 30 although the bias
+   settled. On a 100 ns supply ramp it rose with VDD at 0.82 to 1.25 V while VBN was still at
+   0, and on a 10 us ramp it was high with VBN at 0 for 10 ns (tt) to 138.5 ns (ss_cold)
+   before its real rise. Its trip lay at 1.572 V at ss_cold with no hysteresis (startup bench
+   under samples, the bias block alone on ramps and a DC sweep).
+Cause
+   - The regulation comparator's offset was a 2:1 width ratio in weak inversion, n Vt ln 2,
+     only about 19 mV at -40 C, so random offset cancelled it.
+   - Every input of the CMOS NOR read "good" at low supply: the comparators' outputs sat
+     under the NOR's thresholds there, and pull-ups to "fail" had no supply to pull with.
+   - The replica-drain comparator set the trip, had no hysteresis, and followed the corner.
+Attempts
+   - A pseudo-NMOS output with a pfet gated from VSS left its node floating at about 0.4 VDD
+     between 0.5 and 0.86 V of supply (tt), so BIAS_OK read high with VBN at 0.
+   - With the supply divider switched at the bottom, power-down current rose to 106 uA: the
+     sense node sat at VDD and the reference tap at VREF, and current ran through the mirror
+     diode and both pair devices into the sleep hold.
+   - A 4/2 um pfet mirror in the supply comparator put its sense device in triode at ss_cold
+     (a pfet threshold of about 1.1 V), a systematic 15 mV offset.
+   - With one stage and its output on the VSW/2 side, the regulation term passed for about
+     10 ns at every release, even with its offset reversed, while its mirror charged. A
+     second stage alone did not cure it, because VSW/2 falls from VREF at release and dragged
+     the pair's floating wells to about -0.4 V, so the drain junctions clamped the first
+     stage's output low.
+   - On the supply dip's 20 ns steps the integration rang at the release and showed a false
+     BIAS_OK glitch there.
+Fix
+   BIAS_OK is now the NAND of four terms, each of which a working stage must drive high:
+   active, the injector off, the regulation term and a supply term.
+
+   - The regulation term's offset is the drop on the Y device's degeneration (two unit loads
+     carrying half a tail of a fortieth of the replica current), a fixed share of VSW/2 at
+     every corner. Its output is on the Y side and drives a second stage pulled up from the
+     replica's diode, and about 1 uA of floor current lets the pair decide before the loop
+     starts. In circuit the margin is 40.6 to 45.7 mV mean with 9.0 to 10.7 mV sigma over 30
+     seeds a corner (a probe study of the bias block), so ss_hot has the fewest sigmas.
+   - The supply term compares three fifths of VDD with the VREF divider's 0.90 V tap on a
+     tail hung from VBN, so it has current only while the loop drives the tails. Passing, it
+     shorts one unit load at the top of its divider, which gives about 36 mV of hysteresis.
+     The divider's switch is at the top, so the divider falls to 0 V in power-down. The loop
+     regulates down to 1.40 V at ss_cold, so this term sets the trip at every corner.
+   - Weak pull-downs mirrored from the floor reference hold a comparator output failing until
+     it has current, and sleep holds both outputs low in power-down.
+   - An 8/0.5 pfet mirror keeps the supply pair's sense device in saturation at 1.52 V.
+   - The dip's BIAS_OK falls are counted only from the dip's start; the release is judged on
+     the fine steps of the first run.
+
+   Below about 0.4 V no gate of the kit restores a level at ff_hot (an inverter with its
+   input at VDD puts out 0.25 V of 0.3 V), so the bias benches read BIAS_OK as high only
+   above half the supply of the same instant and with that supply above 0.5 V.

@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases by hand and found seven faults, R1 to R7. A later reading of the plan and the
 specification added case S1, a review of the first transistor cut, with its short benches
-run once at the crossings of the specification's ranges, found C1 to C5, and a review of the
+run once at the crossings of the specification's ranges, found C1 to C5, a review of the
 built specification found C6 to C12, most of them benches that looked where the converter is
-strong. Each fault
+strong, and a review of the landing that made READY wait for BIAS_OK found C13 to C18. Each fault
 is fixed in the circuit or the benches, and each is covered by a bench that runs in CI at
 every corner unless the table says otherwise. Figures are from the whole ``signoff run
 signoff/frameflash.toml`` of CI (``build/signoff/frameflash/report.json``) unless the table
@@ -180,7 +180,8 @@ netlist in all fifteen positions; the other blocks are schematics.
      - serious
      - The bias block's BIAS_OK (sensor released, loop regulating, replica tails above VSW/2,
        low in power-down) into wake_seq, synchronised like EN; READY waits for the count and
-       for BIAS_OK. A BIAS_OK from the sensor alone was not enough (design notes).
+       for BIAS_OK. A BIAS_OK from the sensor alone was not enough (design notes). The
+       comparators were replaced under C13 and C14; the figures here are of that landing.
      - wake_ramp at every corner, rows ramp_ready_after_bias, ramp_wake_codes and
        ramp_wake_exact_codes: in CI BIAS_OK rises with VDD at 1.22 to 1.59 V, READY 14.7 to 20.0 ns after it, every later code within 1 LSB and no exact-code error. startup rows bias_ok_time and bias_ok_in_power_down,
        crossings row bias_ok_crossing. seq bench (18306 checks, 0 failures), reset test with bias_ok unknown, 0
@@ -189,7 +190,7 @@ netlist in all fifteen positions; the other blocks are schematics.
      - The model's agreement was tested at tt only, where it cannot fail, and its offset
        draws used 10 mV.
      - serious
-     - The model's preamplifier limits as tanh with a pure delay, its preamplifier and L1 poles are fitted on a clocked near-Nyquist sine, and its offset draws take the sigma of 30 clocked offsets that the model bench measures under mismatch at the same corner. A seeds bench compares the model with the transistors code by code at three mismatch seeds, the model taking that seed's thresholds; one device's mismatch is printed from every deck and must agree.
+     - The model's preamplifier limits as tanh with a pure delay, its preamplifier and L1 poles are fitted on a clocked near-Nyquist sine, and its offset draws take the sigma of 30 clocked offsets that the model bench measures under mismatch at the same corner. A seeds bench compares the model with the transistors code by code at three mismatch seeds, the model taking that seed's thresholds; one device's mismatch is printed from every deck and must agree. The fitting was replaced under C17; the figures here are of that landing.
      - model bench at every corner and goals enob_agreement_CORNER (0.1 bit): 0.010 (tt) and 0.083 (ff_hot) met, 0.150 (ss_cold) and 0.244 (ss_hot) open. seeds bench (rows seeds_enob_agreement, seeds_codes_agree): 0.082, 0.137 and 0.308 bit and 95.3, 92.2 and 90.6 % of codes agreeing, open (design notes, model loss at the slow corners).
    * - C11
      - Above 1 GS/s the binary chain misses rank B and codes sparkle.
@@ -204,6 +205,72 @@ netlist in all fifteen positions; the other blocks are schematics.
      - The loss is the preamplifier's pole and its limiting near the peaks (design notes). The model now carries it (C10); widening the path needs a smaller pair or a lighter load, which the averaging network changes, so the goal stays open.
      - sine at every corner, rows enob_CORNER (3.4 bit) and goals enob_goal_CORNER (3.8 bit):
        3.93 (tt), 3.73 (ss_cold), 3.50 (ss_hot) and 3.87 bit (ff_hot) in CI; the 3.8 bit goal is open at ss_cold and ss_hot.
+   * - C13
+     - Under ten fixed-seed samples at ss_cold BIAS_OK never rises in one (3 of 30 in a copy of
+       the release transient), so READY never would on that die.
+     - serious
+     - The regulation term's offset is an I R drop on the Y device's degeneration, a fixed
+       share of VSW/2 at every corner, and its output is driven high only by a stage that has
+       current (design notes, BIAS_OK under mismatch).
+     - bias_good bench under 30 samples at ss_cold and ss_hot: BIAS_OK rises once in every
+       sample, 67.9 to 88.7 ns after release (row 100 ns); row bias_ok_regulation_margin, 30.0
+       to 37.2 mV at the four corners (row 20 mV). With the offset reversed in a copy,
+       BIAS_OK never rises and every release row fails.
+   * - C14
+     - BIAS_OK rises with no bias on 100 ns and 10 us supply ramps, and trips at 1.572 V at
+       ss_cold with no hysteresis.
+     - serious
+     - BIAS_OK is a NAND of terms that a working stage must drive high, with a supply term
+       against the VREF divider that has current only while the loop drives the tails and
+       about 36 mV of hysteresis. The sequencer takes BIAS_OK only after four SEQCLK edges
+       in a row (rtl/wake_seq.sv).
+     - bias_ramp bench at every corner: one rise on each ramp, VBN at 99.7 to 101.3 % of its
+       final value there (row 95 %); startup bench's ramp likewise. bias_good: falling trip
+       1.522 to 1.528 V (92.0 to 97.4 mV under 1.62 V, row 30 mV), rising trip 1.559 to
+       1.565 V, hysteresis 36.0 to 37.7 mV (row 20 mV), and under 30 samples at ss_cold 72.9
+       to 104.1 mV, 1.552 to 1.584 V and 34.3 to 40.4 mV. Planted fault
+       bias_ok_no_hysteresis (3.6 mV at tt). Sequencer bench with BIAS_OK pulses of one to
+       four edges, 0 failures of 23983 checks; planted fault bias_ok_unqualified.
+   * - C15
+     - ``ready_after_bias_ok_ns`` took BIAS_OK's last rise before READY, so it could not fail,
+       and ``bias_ok_in_power_down`` read the DC state only.
+     - serious
+     - The wake posts count BIAS_OK's rises, read it at READY's rise and its least value after,
+       and its largest value in power-down from 1 ns after PD rises; READY is timed from
+       BIAS_OK's first rise. The startup bench reads every power-down interval, the
+       one-cycle pulse included, and counts rises.
+     - wake and wake_ramp at every corner: one rise, BIAS_OK at 100 % of VDD from READY on,
+       READY 41.8 to 77.2 ns after BIAS_OK (row 35 ns, which a sequencer without the
+       qualification misses at 15 to 20 ns); startup rows bias_ok_wake_rises,
+       bias_ok_startup_ramp_rises and bias_ok_in_power_down. tests/test_post.py plants a
+       pulse, a drop after READY and a level in power-down.
+   * - C16
+     - The wake benches' 39 MHz input cannot show a sample taken late.
+     - serious
+     - The wake benches run 15 cycles in 32 samples (234 MHz, 0.66 mV/ps), and each code after
+       READY is judged against the same phase in the run's last record (design notes).
+     - wake and wake_ramp at every corner: 0 LSB of code error and no exact-code error;
+       track delay 237 to 277 ps, aperture delay in the datasheet. tests/test_post.py: 50 ps
+       of lateness after READY gives three to five exact-code errors on a synthetic run.
+   * - C17
+     - The model was fitted on the record it is compared on, and its offset sigma did not
+       match the offset bench's.
+     - serious
+     - Every parameter from block stimuli apart from both compared records (table in
+       python/model_fit.py); a second record at 102 MHz and -3 dBFS kept out of every fit;
+       offsets from up-and-down staircases with the inner and outer slices drawn apart (design
+       notes).
+     - model, sine and sine_low benches at every corner: agreement 0.010, 0.172, 0.162 and
+       0.005 bit on the 242 MHz record and 0.025, 0.035, 0.035 and 0.093 bit on the 102 MHz
+       record (tt, ss_cold, ss_hot, ff_hot). The 0.1 bit goal is open at ss_cold and ss_hot
+       on the 242 MHz record. seeds bench, three samples at tt: 0.027 to 0.072 bit, 96.9 to
+       98.4 % of codes agreeing.
+   * - C18
+     - CI took 29.0 minutes wall and 149 CPU-minutes on the reviewer's machine.
+     - moderate
+     - A 400 ns supply ramp in place of 1 us, the model's block decks once a corner, the
+       swapped-tap fault on the model's typical row alone.
+     - ``.ci/run`` timed on a clean clone (README, bench times below).
 
 Ramp under mismatch
 -------------------
@@ -232,70 +299,13 @@ of wall time and 26 CPU-minutes for this study and ``make ramp-cm`` together).
 Bench times
 -----------
 
-The whole run of CI on 8 cores, on the commit named in the README's results, took 18.2 minutes
-of wall time and 93.9 CPU-minutes (user and system; 56.0 on the commit before the supply-ramp
-wake, the outer slices and the model's rework, 126 with the schematic slice). A 2-core
-machine would take about 47 minutes. The times below are the wall time of each run in that
-CI run of signoff/frameflash.toml, from its deck or command being written to its log being
-closed, with eight runs sharing the cores.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Time a run
-   * - wake_ramp
-     - 4 corners
-     - 213 to 259 s
-   * - model
-     - 4 corners
-     - 117 to 129 s
-   * - seeds
-     - 3 samples at tt
-     - 119 to 128 s
-   * - wake
-     - 4 corners
-     - 57 to 75 s
-   * - ramp
-     - 4 corners
-     - 63 to 75 s
-   * - sine
-     - 4 corners
-     - 31 to 45 s
-   * - ramp1g
-     - tt
-     - 35 s
-   * - encoder
-     - 4 corners
-     - 32 to 36 s
-   * - clocks
-     - 4 corners
-     - 31 to 33 s
-   * - startup
-     - 4 corners
-     - 26 s
-   * - swing
-     - 4 corners
-     - 23 to 25 s
-   * - offset
-     - 30 samples at 4 corners
-     - 7 to 10 s
-   * - pd
-     - 4 corners
-     - 9 to 10 s
-   * - swing_mismatch
-     - 30 samples at tt and ss_cold
-     - 1 to 2 s
-   * - flow
-     - once
-     - 52 s
-   * - seq, seqreset
-     - once
-     - 11 s, under 1 s
-   * - stability
-     - 4 corners
-     - 1 to 3 s
-
-The three planted faults of signoff/frameflash.toml took 296 s together, and
-signoff/crossings.toml and signoff/slice.toml ran in the same CI.
+The whole run of CI on 8 cores, on a clean clone of the commit named in the README's results,
+took 16.6 minutes of wall time and 111.7 CPU-minutes (user and system; 93.9 on the commit
+before the bias-good rework, the near-Nyquist wake benches and the model's rework). A machine
+1.7 times slower would take about 28 minutes. The README gives each bench's time in that run.
+The supply-ramp wake now ramps in 400 ns instead of 1 us (171 to 219 s a run, against 213 to
+259 s before), the model's block decks run once a corner, and the swapped-tap fault runs the
+model bench at tt alone, so the five planted faults took 98 s together against 296 s for
+three before. The 100 CPU-minutes aimed at is not met (pending row ci-cpu-time): the new
+bias_good samples, the second sine record and the longer wake run cost more than these cuts
+saved.

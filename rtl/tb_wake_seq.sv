@@ -554,6 +554,29 @@ module tb_wake_seq;
           $sformatf("READY rose %.3f ns and fell %.3f ns after a synchronised pulse of %0d edges",
                     ready_rose - sync_up, ready_fell - sync_up, QUALIFY_EDGES));
 
+    bias_returns(rise_phase, fall_phase);
+  endtask
+
+  // Pulses before the count ends: one in power-down longer than QUALIFY_EDGES edges, one of
+  // QUALIFY_EDGES edges just after PD falls. Neither leaves READY to rise at the count's end
+  // while bias_ok is low, and bias_ok held high then raises READY after its own run.
+  task automatic bias_early(input int count, input real phase);
+    real seq_rise, sync_up;
+    wake_count = count;
+    bias_pulse(QUALIFY_EDGES + 2, phase, phase, sync_up);
+    set_en(1'b1, phase, seq_rise);
+    cycles(2);
+    bias_pulse(QUALIFY_EDGES, phase, phase, sync_up);
+    cycles(count + 4);
+    check(pd === 1'b0 && ready === 1'b0 && ready_rose < seq_rise,
+          $sformatf("READY %b past the count of %0d with bias_ok low", ready, count));
+    bias_returns(phase, phase);
+  endtask
+
+  // bias_ok held high again: READY rises after its own run of QUALIFY_EDGES edges.
+  task automatic bias_returns(input real rise_phase, input real fall_phase);
+    real seq_rise;
+    int  codes_before;
     codes_before = codes_checked;
     set_bias(1'b1, rise_phase, seq_rise);
     cycles(QUALIFY_EDGES + 1);
@@ -564,32 +587,6 @@ module tb_wake_seq;
     hold_after_ready(codes_before);
     power_down(fall_phase, 1'b1);
     bias_off(rise_phase);
-  endtask
-
-  // Pulses before the count ends: one in power-down longer than QUALIFY_EDGES edges, one of
-  // QUALIFY_EDGES edges just after PD falls. Neither leaves READY to rise at the count's end
-  // while bias_ok is low, and bias_ok held high then raises READY after its own run.
-  task automatic bias_early(input int count, input real phase);
-    real seq_rise, sync_up;
-    int  codes_before;
-    wake_count = count;
-    bias_pulse(QUALIFY_EDGES + 2, phase, phase, sync_up);
-    set_en(1'b1, phase, seq_rise);
-    cycles(2);
-    bias_pulse(QUALIFY_EDGES, phase, phase, sync_up);
-    cycles(count + 4);
-    check(pd === 1'b0 && ready === 1'b0 && ready_rose < seq_rise,
-          $sformatf("READY %b past the count of %0d with bias_ok low", ready, count));
-    codes_before = codes_checked;
-    set_bias(1'b1, phase, seq_rise);
-    cycles(QUALIFY_EDGES + 1);
-    #(SEQ_PERIOD / 2);
-    check(ready === 1'b1 && same_time(ready_rose, seq_rise + (QUALIFY_EDGES + 1) * SEQ_PERIOD),
-          $sformatf("READY is %b, last rose %.3f ns after bias_ok came back", ready,
-                    ready_rose - seq_rise - phase));
-    hold_after_ready(codes_before);
-    power_down(phase, 1'b1);
-    bias_off(phase);
   endtask
 
   // bias_ok lost in a burst and back only after EN has fallen: READY stays low.
