@@ -213,6 +213,8 @@ and frameflash in SIGNOFF OPEN, on the pending rows alone (under Results). On 8 
 clean clone with an empty HOME and nothing else running, it took 16.6 minutes of wall time and
 111.7 CPU-minutes (user and system). That is within the 20 minutes of wall time aimed at, and
 over the 100 CPU-minutes aimed at, so a machine 1.7 times slower would take about 28 minutes.
+A second clean-clone run, on the commit that added these figures, took 17.8 minutes and 117.6
+CPU-minutes and ended the same way.
 The list `signoff/pending` keeps that as its row ci-cpu-time. What each bench costs in the
 same run, as the wall time of its runs (eight runs sharing the cores; the model and seeds
 benches run two simulations at once, so they cost more CPU than their wall time):
