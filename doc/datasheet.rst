@@ -171,7 +171,7 @@ Wake-up timing
 
 EN is synchronised in two SEQCLK flops; PD falls straight from the second, 20 to 30 ns after
 EN rises, and the bias starts. The bias block raises BIAS_OK once the start-up has released,
-the loop regulates (Y within about 32 mV of VSW/2, the replica at about 80 % of its current or
+the loop regulates (Y within about 40 mV of VSW/2, the replica at about 78 % of its current or
 more) and the supply stands above its trip. BIAS_OK rises 41.9 to 77.1 ns after release (88.7
 ns at worst over 30 mismatch samples at ss_cold) and falls within 0.6 ns of PD rising. READY
 rises WAKE_COUNT SEQCLK cycles after PD falls or on the fifth SEQCLK edge after BIAS_OK rises,
