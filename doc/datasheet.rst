@@ -16,9 +16,10 @@ reference, so the 300 mV swing holds over supply and temperature without trim.
 - ENOB 3.9 bit at near-Nyquist input, typical (3.5 bit at the slow, hot corner)
 - about 33 mW at 500 MS/s, under 3 uA in power-down
 - READY 151 to 161 ns after EN with the count used in test (13), and never before the bias
-  block's BIAS_OK has held for four SEQCLK edges, so a supply ramp with EN already high cannot
-  raise it early
-- outputs valid for over 90 % of the 2 ns period at every corner
+  block's BIAS_OK has held for four SEQCLK edges, so a supply ramp with EN already high and
+  VREF already at 1.2 V cannot raise it early
+- outputs valid for over 90 % of the 2 ns period at every corner, with 20 fF on each DP and
+  DN line
 - one comparator slice 48.32 x 20.18 um, fifteen on a 20.2 um pitch
 
 Every figure in this datasheet comes from simulation; nothing has been measured on silicon.
@@ -76,7 +77,7 @@ Pins
    * - VREF
      - input
      - 1.2 V
-     - swing reference
+     - swing reference and BIAS_OK's supply trip; must stand at 1.2 V before VDD ramps
    * - CLKP, CLKN
      - input
      - CML, 300 mV single-ended, high at VDD - 0.15 V
@@ -156,6 +157,11 @@ one run prints several values, such as one swing for each gate type). The table 
 
 Notes on the table:
 
+- The comparator offset is slice 8 alone on one set of 30 mismatch draws. In the same run
+  slices 1 and 15 give 3.92 to 5.71 mV. The same bench gave 5.26 to 6.22 mV at slice 8 on
+  other draws, in the CI run of the commit "Model bench centres each offset staircase on the
+  slice's own threshold, so the swapped-tap fault is measured, not refused" (the bias block,
+  which comes before the slices in the netlist, has gained devices since).
 - The transition error of 0 LSB means that every transition lies within the ramp's 1/16 LSB
   resolution of its ideal place.
 - The code error after READY is each code against the code of the same input phase in the
@@ -220,10 +226,13 @@ timing and the aperture delay at each corner:
 
 .. include:: datasheet_timing.rst
 
+The clock-to-output and valid-window figures are with 20 fF on each DP and DN line (ramp
+bench); a heavier load slows the outputs' edges, so it delays them and narrows the window.
+
 Clock-to-output is taken from the pin clock's falling edge to each output standing beyond half
 its settled level (max), and from the next edge to the first output leaving that level (min),
-on the eighth-LSB ramp. From the wake runs, the least count after which every later sample is
-within 1 LSB:
+on the eighth-LSB ramp with 20 fF on each DP and DN line. From the wake runs, the least count
+after which every later sample is within 1 LSB:
 
 .. include:: datasheet_wake.rst
 
@@ -234,14 +243,20 @@ before READY at every corner and is the recommended setting.
 Supply ramp
 -----------
 
-BIAS_OK trips on the supply with hysteresis: it falls as VDD drops through 1.522 to 1.528 V and
+BIAS_OK's supply term compares three fifths of VDD with the 0.90 V tap of VREF's divider, so
+its trip is a supply voltage only while VREF stands at 1.2 V. With VREF at 1.2 V, BIAS_OK
+trips on the supply with hysteresis: it falls as VDD drops through 1.522 to 1.528 V and
 rises again at 1.559 to 1.565 V (36 to 38 mV of hysteresis; bias_good bench, every corner).
 Under 30 mismatch samples at ss_cold the falling trip stays 72.9 to 104.1 mV under the 1.62 V
 floor and the rising one at or under 1.584 V. On supply ramps from 0 in 100 ns and in 10 us
-with the block enabled, BIAS_OK rises exactly once, with VBN at 99.7 to 101.3 % of its final
-value (bias_ramp bench). With EN and RST_N high while VDD ramps from 0 in 400 ns, the converter
-raises BIAS_OK once, READY follows 41.8 to 47.4 ns later, and every code after it equals the
-code of the same phase in the run's last record (wake_ramp bench, every corner).
+with the block enabled and VREF at 1.2 V from the start, BIAS_OK rises exactly once, with VBN
+at 99.7 to 101.3 % of its final value (bias_ramp bench). With EN and RST_N high and VREF
+already at 1.2 V while VDD ramps from 0 in 400 ns, the converter raises BIAS_OK once, READY
+follows 41.8 to 47.4 ns later, and every code after it equals the code of the same phase in
+the run's last record (wake_ramp bench, every corner). A supply ramp with EN already high
+therefore cannot raise READY early only with VREF already at 1.2 V. BIAS_OK's supply trip is
+set against VREF, so with VREF rising with VDD, three fifths of VDD stays above the tap,
+BIAS_OK can rise below the 1.62 V floor, and it does not hold READY low. No bench ramps VREF.
 
 Power-down entry and exit
 -------------------------

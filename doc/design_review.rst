@@ -6,11 +6,11 @@ concrete cases by hand and found seven faults, R1 to R7. A later reading of the 
 specification added case S1, a review of the first transistor cut, with its short benches
 run once at the crossings of the specification's ranges, found C1 to C5, a review of the
 built specification found C6 to C12, most of them benches that looked where the converter is
-strong, and a review of the landing that made READY wait for BIAS_OK found C13 to C18. Each fault
-is fixed in the circuit or the benches, and each is covered by a bench that runs in CI at
-every corner unless the table says otherwise. Figures are from the whole ``signoff run
-signoff/frameflash.toml`` of CI (``build/signoff/frameflash/report.json``) unless the table
-names another run. Since the slice was drawn, every converter run simulates its extracted
+strong, a review of the landing that made READY wait for BIAS_OK found C13 to C18, and a
+reading of the documents found C19. Each fault is fixed in the circuit, the benches or the
+documents, and each is covered by a bench that runs in CI at every corner unless the table
+says otherwise. Figures are from the whole ``signoff run signoff/frameflash.toml`` of CI
+(``build/signoff/frameflash/report.json``) unless the table names another run. Since the slice was drawn, every converter run simulates its extracted
 netlist in all fifteen positions; the other blocks are schematics.
 
 .. list-table::
@@ -271,6 +271,12 @@ netlist in all fifteen positions; the other blocks are schematics.
      - A 400 ns supply ramp in place of 1 us, the model's block decks once a corner, the
        swapped-tap fault on the model's typical row alone.
      - ``.ci/run`` timed on a clean clone (README, bench times below).
+   * - C19
+     - Documents omitted that VREF must stand at 1.2 V before VDD ramps, the 20 fF output load, and that the
+       offset sigma is one draw set.
+     - moderate
+     - README and datasheet state each condition.
+     - bias_ramp, wake_ramp, ramp and offset benches.
 
 Ramp under mismatch
 -------------------

@@ -18,8 +18,8 @@ runs at the replica's VDS, and the tails' output conductance does not move the s
 bias block raises BIAS_OK once its loop regulates and the supply stands above a trip set
 against VREF with hysteresis, each term driven high only by a stage that has current. The
 sequencer holds READY until its count is reached and BIAS_OK has been high on four SEQCLK
-edges in a row, so a supply ramp with EN already high, or a short BIAS_OK pulse, cannot raise
-READY before the converter decides.
+edges in a row, so a supply ramp with EN already high and VREF already at 1.2 V, or a short
+BIAS_OK pulse, cannot raise READY before the converter decides.
 
 ```
  VINP/VINN ──┬───────────────────────────────────┐
@@ -65,6 +65,12 @@ rows use 30 fixed-seed samples. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 
 
 The stretch row of 3.7 bit of model ENOB is missed at ss_hot (3.66 bit); it gates nothing.
 
+The offset row is slice 8 alone on one set of 30 mismatch draws. In the same run slices 1 and
+15 give 3.92 to 5.71 mV. The same bench gave 5.26 to 6.22 mV at slice 8 on other draws, in the
+CI run of the commit "Model bench centres each offset staircase on the slice's own threshold,
+so the swapped-tap fault is measured, not refused" (the bias block, which comes before the
+slices in the netlist, has gained devices since).
+
 The project's own rows, met in the same run:
 
 - BIAS_OK (bias block alone, bias_good and bias_ramp benches): under 30 samples at ss_cold
@@ -72,18 +78,20 @@ The project's own rows, met in the same run:
   On a slow supply dip it falls at 1.522 to 1.528 V and rises again at 1.559 to 1.565 V (36.0
   to 37.7 mV of hysteresis); under 30 samples at ss_cold the falling trip keeps 72.9 to
   104.1 mV under 1.62 V and the hysteresis is 34.3 to 40.4 mV. On supply ramps from 0 in
-  100 ns and in 10 us it rises exactly once, with VBN at 99.7 to 101.3 % of its final value.
-  The regulation term keeps 30.0 to 37.2 mV of designed margin over the loop's error.
+  100 ns and in 10 us, with VREF at 1.2 V from the start, it rises exactly once, with VBN at
+  99.7 to 101.3 % of its final value. The regulation term keeps 30.0 to 37.2 mV of designed
+  margin over the loop's error.
 - Wake (wake bench, transistors with the sequencer in the simulator): BIAS_OK rises once,
   READY follows it by 41.8 to 77.2 ns, BIAS_OK stays at the supply from READY on and under
   0.4 mV in power-down. The input runs at 234 MHz (15 cycles in 32 samples), and every code
   after READY equals the code of the same input phase in the run's last record (0 LSB, no
   exact-code error). The bias settles within 86.1 ns on the converter's own VBN net (ss_cold).
-- Supply ramp (VDD from 0 in 400 ns with EN and RST_N high, wake_ramp bench): BIAS_OK rises
-  once, READY 41.8 to 47.4 ns later, and every later code equals its last-record code.
-- Output timing (ramp bench): the four outputs leave 355 to 461 ps and settle by 492 to 638 ps
-  after the pin clock's falling edge, which leaves a common valid window of 91.2 to 93.8 % of
-  the 2 ns period (row 60 %).
+- Supply ramp (VDD from 0 in 400 ns with EN and RST_N high and VREF at 1.2 V from the start,
+  wake_ramp bench): BIAS_OK rises once, READY 41.8 to 47.4 ns later, and every later code
+  equals its last-record code.
+- Output timing (ramp bench, 20 fF on each DP and DN line): the four outputs leave 355 to
+  461 ps and settle by 492 to 638 ps after the pin clock's falling edge, which leaves a common
+  valid window of 91.2 to 93.8 % of the 2 ns period (row 60 %).
 - Ramp and 1 GS/s ramp: no sample more than one code from its step's ideal code (sparkles).
 - Outer slices: offset sigma of slices 1 and 15 is 3.92 to 4.69 mV and 4.68 to 5.71 mV.
   With the input at -7 and -8 LSB, slice 1's unit tails keep at least 124.5 mV of VDS -
@@ -263,7 +271,7 @@ settled after PD falls, and follow the sample 1.5 clock periods later. It runs i
 | VDD, VSS | supply | 1.62 to 1.98 V | single supply |
 | VINP, VINN | input | CM 1.2 V, 1.0 Vpp differential | analog input |
 | VREFT, VREFB | input | 1.45 V, 0.95 V | ladder ends, off in power-down |
-| VREF | input | 1.2 V | swing reference |
+| VREF | input | 1.2 V | swing reference and BIAS_OK's supply trip; must stand at 1.2 V before VDD ramps |
 | CLKP, CLKN | input | CML | sampling clock |
 | SEQCLK | input | CMOS | 100 MHz sequencer clock |
 | RST_N | input | CMOS | sequencer reset, asynchronous assert |
