@@ -226,13 +226,11 @@ timing and the aperture delay at each corner:
 
 .. include:: datasheet_timing.rst
 
-The clock-to-output and valid-window figures are with 20 fF on each DP and DN line (ramp
-bench); a heavier load slows the outputs' edges, so it delays them and narrows the window.
-
-Clock-to-output is taken from the pin clock's falling edge to each output standing beyond half
-its settled level (max), and from the next edge to the first output leaving that level (min),
-on the eighth-LSB ramp with 20 fF on each DP and DN line. From the wake runs, the least count
-after which every later sample is within 1 LSB:
+Clock-to-output and the valid window are taken on the eighth-LSB ramp with 20 fF on each DP
+and DN line; a heavier load slows the outputs' edges, so it delays them and narrows the window.
+Clock-to-output runs from the pin clock's falling edge to each output standing beyond half its
+settled level (max), and from the next edge to the first output leaving that level (min).
+From the wake runs, the least count after which every later sample is within 1 LSB:
 
 .. include:: datasheet_wake.rst
 
@@ -254,9 +252,9 @@ at 99.7 to 101.3 % of its final value (bias_ramp bench). With EN and RST_N high 
 already at 1.2 V while VDD ramps from 0 in 400 ns, the converter raises BIAS_OK once, READY
 follows 41.8 to 47.4 ns later, and every code after it equals the code of the same phase in
 the run's last record (wake_ramp bench, every corner). A supply ramp with EN already high
-therefore cannot raise READY early only with VREF already at 1.2 V. BIAS_OK's supply trip is
-set against VREF, so with VREF rising with VDD, three fifths of VDD stays above the tap,
-BIAS_OK can rise below the 1.62 V floor, and it does not hold READY low. No bench ramps VREF.
+therefore cannot raise READY early only with VREF already at 1.2 V: with VREF rising with VDD,
+three fifths of VDD stays above the tap, so BIAS_OK can rise below the 1.62 V floor and does
+not hold READY low. No bench ramps VREF.
 
 Power-down entry and exit
 -------------------------

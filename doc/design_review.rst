@@ -10,8 +10,9 @@ strong, a review of the landing that made READY wait for BIAS_OK found C13 to C1
 reading of the documents found C19. Each fault is fixed in the circuit, the benches or the
 documents, and each is covered by a bench that runs in CI at every corner unless the table
 says otherwise. Figures are from the whole ``signoff run signoff/frameflash.toml`` of CI
-(``build/signoff/frameflash/report.json``) unless the table names another run. Since the slice was drawn, every converter run simulates its extracted
-netlist in all fifteen positions; the other blocks are schematics.
+(``build/signoff/frameflash/report.json``) unless the table names another run. Since the
+slice was drawn, every converter run simulates its extracted netlist in all fifteen
+positions; the other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -272,8 +273,8 @@ netlist in all fifteen positions; the other blocks are schematics.
        swapped-tap fault on the model's typical row alone.
      - ``.ci/run`` timed on a clean clone (README, bench times below).
    * - C19
-     - Documents omitted that VREF must stand at 1.2 V before VDD ramps, the 20 fF output load, and that the
-       offset sigma is one draw set.
+     - Documents omitted that VREF must stand at 1.2 V before VDD ramps, the 20 fF output
+       load, and that the offset sigma is one draw set.
      - moderate
      - README and datasheet state each condition.
      - bias_ramp, wake_ramp, ramp and offset benches.
